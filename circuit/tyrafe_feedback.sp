@@ -50,32 +50,4 @@ xtap1p inn rangeb tap1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=48 l=0.55 nf=8 ad=6.96
 xtap4n inn rangeb tap4 vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.55 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 xtap4p inn range tap4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=48 l=0.55 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 
-* Estimated wire loads, pins and gates
-cw_out out vss 30f
-cw_vref vref vss 30f
-cw_inn inn vss 30f
-cw_range range vss 30f
-cw_rangeb rangeb vss 10f
-cw_tap1 tap1 vss 10f
-cw_tap4 tap4 vss 10f
-
-* Estimated wire loads, string joints
-cw_tap2 tap2 vss 5f
-cw_tap3 tap3 vss 5f
-cw_tap5 tap5 vss 5f
-cw_tap6 tap6 vss 5f
-cw_tap7 tap7 vss 5f
-cw_tap8 tap8 vss 5f
-cw_tap9 tap9 vss 5f
-cw_tap10 tap10 vss 5f
-cw_tap11 tap11 vss 5f
-cw_tap12 tap12 vss 5f
-cw_tap13 tap13 vss 5f
-cw_tap14 tap14 vss 5f
-cw_tap15 tap15 vss 5f
-cw_tap16 tap16 vss 5f
-cw_tap17 tap17 vss 5f
-cw_tap18 tap18 vss 5f
-cw_tap19 tap19 vss 5f
-
 .ends tyrafe_feedback

@@ -24,6 +24,17 @@ xinn3 foldl inn tail vss sky130_fd_pr__nfet_g5v0d10v5 w=4.6 l=3.5 nf=1
 xinn4 foldl inn tail vss sky130_fd_pr__nfet_g5v0d10v5 w=4.6 l=3.5 nf=1
 + ad=1.334 as=1.334 pd=9.78 ps=9.78
 
+* Pair dummies, one at each end of both common-centroid rows
+* Every terminal on vss, so they carry nothing and only keep the etch of the end units like the inner ones.
+xdummy1 vss vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4.6 l=3.5 nf=1
++ ad=1.334 as=1.334 pd=9.78 ps=9.78
+xdummy2 vss vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4.6 l=3.5 nf=1
++ ad=1.334 as=1.334 pd=9.78 ps=9.78
+xdummy3 vss vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4.6 l=3.5 nf=1
++ ad=1.334 as=1.334 pd=9.78 ps=9.78
+xdummy4 vss vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4.6 l=3.5 nf=1
++ ad=1.334 as=1.334 pd=9.78 ps=9.78
+
 * Tail, six 1 uA units of the ntail diode
 * No cascode: at the lowest input (1.24 V at ss, 3.0 V, -40 C) the tail has 0.19 V for a Vdsat of 0.14 V.
 xtail tail ntail vss vss sky130_fd_pr__nfet_g5v0d10v5 w=15 l=5 nf=6
@@ -59,14 +70,5 @@ xmirl mirl fb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=96 l=3 nf=16
 + ad=13.92 as=15.66 pd=100.64 ps=113.22
 xmirr mirr fb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=96 l=3 nf=16
 + ad=13.92 as=15.66 pd=100.64 ps=113.22
-
-* Estimated wire loads
-cw_inp inp vss 20f
-cw_inn inn vss 10f
-cw_tail tail vss 10f
-cw_foldl foldl vss 10f
-cw_foldr foldr vss 10f
-cw_mirl mirl vss 5f
-cw_mirr mirr vss 5f
 
 .ends tyrafe_input

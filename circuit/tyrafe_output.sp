@@ -39,11 +39,20 @@ xpfloat fb iabp fa vdd sky130_fd_pr__pfet_g5v0d10v5 w=36 l=0.7 nf=6
 xpout out gp vddo vddo sky130_fd_pr__pfet_g5v0d10v5 w=240 l=0.7 nf=40
 + ad=34.8 as=36.54 pd=251.6 ps=264.18
 
-* Miller compensation, top plate on the gate side
-* 3 pF: with 3 pF on gn, about 1.2 MHz GBW from a 45 uS pair
-xcmp gp out sky130_fd_pr__cap_mim_m3_1 w=39 l=39
-* 3 pF, the bottom plate on out where its substrate capacitance does no harm
-xcmn gn out sky130_fd_pr__cap_mim_m3_1 w=39 l=39
+* Miller compensation on gp, top plates on the gate side
+* Four 19.5 um units make 1521 um2 (about 3 pF), because the kit's MIM generator stops at 30 um.
+* With 3 pF on gn too, the 45 uS pair gives about 1.2 MHz GBW.
+xcmp1 gp out sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
+xcmp2 gp out sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
+xcmp3 gp out sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
+xcmp4 gp out sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
+
+* Miller compensation on gn
+* The bottom plates sit on out, where their substrate capacitance does no harm.
+xcmn1 gn out sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
+xcmn2 gn out sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
+xcmn3 gn out sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
+xcmn4 gn out sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
 
 * Power-down switches
 * minimum length, only leakage to hold gp at vdd
@@ -52,16 +61,5 @@ xpdp gp pdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1
 * minimum length, only leakage to hold gn at vss
 xpdn gn pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* Estimated wire loads
-cw_gp gp vss 20f
-cw_gn gn vss 20f
-cw_fa fa vss 10f
-cw_fb fb vss 10f
-cw_iabn iabn vss 20f
-cw_iabp iabp vss 20f
-cw_nstack nstack vss 5f
-cw_pstack pstack vss 5f
-cw_out out vss 50f
 
 .ends tyrafe_output
