@@ -3,10 +3,25 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF ?= signoff
 
-.PHONY: test unit signoff channel pending clean crossings plots
+.PHONY: test unit signoff channel pending clean crossings mismatch plots layout
 
 # Run everything CI runs
-test: unit signoff pending
+test: unit layout signoff pending
+
+# Drawn blocks, from their Magic scripts
+LAYOUT_BLOCKS := tyrafe_input tyrafe_output tyrafe_feedback
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUT_BLOCKS:%=build/layout/%.gds)
+
+# Run Magic inside build/layout, so that nothing it leaves lands in the sources
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout && rm -f $@
+	@echo "magic layout/$*.tcl"
+	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1 \
+	  || { tail -20 $*.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/$*.log; echo "no GDS written for $*"; exit 1; }
 
 # Measurement helpers
 unit:
@@ -32,19 +47,22 @@ clean:
 	rm -rf build spec
 
 # Short benches at the crossings of the locked corners, outside CI
+# Every run goes into doc/records/crossings.txt, misses too, and any miss fails the target.
 CROSSINGS := ss_cold_passives_low ff_hot_passives_high ss_cold_high_supply ff_hot_low_supply
 CROSSING_BENCHES := gain loop quiescent settle channel
-# Every run is recorded in build/crossings.log, failures too, and any failed run fails the target.
+BLOCK_BENCHES := tyrafe_input:input_block tyrafe_output:output_block tyrafe_feedback:feedback_block
 crossings:
-	@mkdir -p build
-	@: > build/crossings.log; failed=0; \
-	for corner in $(CROSSINGS); do \
-	  for bench in $(CROSSING_BENCHES); do \
-	    $(SIGNOFF) sim scripts/crossings.toml $$bench --corner $$corner >> build/crossings.log 2>&1 \
-	      || { echo "FAILED $$bench at $$corner" >> build/crossings.log; failed=1; }; \
-	  done; \
-	done; \
-	cat build/crossings.log; exit $$failed
+	tclsh scripts/record.tcl doc/records/crossings.txt crossings \
+	  $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),\
+	    "$(SIGNOFF) sim scripts/crossings.toml $(bench) --corner $(corner)")) \
+	  $(foreach corner,$(CROSSINGS),$(foreach pair,$(BLOCK_BENCHES),\
+	    "$(SIGNOFF) sim scripts/crossings_$(word 1,$(subst :, ,$(pair))).toml $(word 2,$(subst :, ,$(pair))) --corner $(corner)"))
+
+# Fixed-seed mismatch at tt, outside CI, into doc/records/mismatch.txt
+MISMATCH_BENCHES := gain quiescent loop
+mismatch:
+	tclsh scripts/record.tcl doc/records/mismatch.txt mismatch \
+	  $(foreach bench,$(MISMATCH_BENCHES),"$(SIGNOFF) sim signoff/tyrafe.toml $(bench) --samples 30")
 
 # Datasheet plots, from a fresh bench run (needs gnuplot)
 plots:
