@@ -64,6 +64,8 @@ mismatch:
 	tclsh scripts/record.tcl doc/records/mismatch.txt mismatch \
 	  $(foreach bench,$(MISMATCH_BENCHES),"$(SIGNOFF) sim signoff/tyrafe.toml $(bench) --samples 30")
 
-# Datasheet plots, from a fresh bench run (needs gnuplot)
-plots:
+# Datasheet plots, from a fresh bench run (needs gnuplot), and the drawn blocks
+PYTHON_EXE ?= python3
+plots: layout
 	tclsh scripts/plot_channel.tcl
+	$(foreach block,$(LAYOUT_BLOCKS),$(PYTHON_EXE) scripts/layout_png.py build/layout/$(block).gds doc/layout_$(block).png &&) true
