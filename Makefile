@@ -3,10 +3,12 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF ?= signoff
 
-.PHONY: test unit signoff channel pending clean crossings mismatch plots layout
+.PHONY: test unit signoff channel pending clean crossings mismatch wiring plots layout
 
 # Run everything CI runs
 test: unit layout signoff pending
+
+comma := ,
 
 # Drawn blocks, from their Magic scripts
 LAYOUT_BLOCKS := tyrafe_input tyrafe_output tyrafe_feedback
@@ -63,6 +65,14 @@ MISMATCH_BENCHES := gain quiescent loop
 mismatch:
 	tclsh scripts/record.tcl doc/records/mismatch.txt mismatch \
 	  $(foreach bench,$(MISMATCH_BENCHES),"$(SIGNOFF) sim signoff/tyrafe.toml $(bench) --samples 30")
+
+# Extracted wiring of the nets that the loop budget names, into doc/records/wiring.txt
+WIRING_NETS := tyrafe_input:inn,gp,gn,fa,fb tyrafe_output:gp,gn,fa,fb tyrafe_feedback:inn,tap1,tap4
+wiring: layout
+	tclsh scripts/record.tcl doc/records/wiring.txt wiring \
+	  $(foreach pair,$(WIRING_NETS),$(foreach block,$(word 1,$(subst :, ,$(pair))),\
+	    "$(SIGNOFF) extract signoff/$(block).toml $(block)" \
+	    "tclsh scripts/net_wiring.tcl build/extracted/$(block).spice $(subst $(comma), ,$(word 2,$(subst :, ,$(pair))))"))
 
 # Datasheet plots, from a fresh bench run (needs gnuplot), and the drawn blocks
 PYTHON_EXE ?= python3
