@@ -36,6 +36,8 @@ alter iprobe acmag=1
 ac lin 1 10 10
 let gate_ohm = abs(v(inn) - v(xfeedback.tap1))
 echo "switch_ohm = $&gate_ohm"
-echo "noise switches: xfeedback.xtap1n,xfeedback.xtap1p"
+* Take every MOSFET of the feedback block as the switch, because the extraction numbers the on
+* gate's fingers. The off gate and the range inverter put no channel noise on inn.
+echo "noise switches: xfeedback"
 .endc
 .end

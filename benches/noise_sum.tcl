@@ -54,7 +54,7 @@ proc noise::leaf_terms {totals} {
 }
 
 # Root-sum-square of every term, with each on switch's channel noise taken as 4kTR
-# switches: device paths such as xfeedback.xgate20n; ohms: their measured on-resistance
+# switches: device or block paths such as xfeedback.xtap1n or xfeedback; ohms: the measured on-resistance
 proc noise::input_total {totals switches ohms kelvin band_hz} {
     variable boltzmann
     if {$ohms < 0 || $kelvin <= 0 || $band_hz <= 0} {

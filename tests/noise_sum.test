@@ -83,4 +83,16 @@ test missing-folder-fails {the post step fails on a folder with no run} -body {
     noise::main [file join $root tests cases no_such_run]
 } -returnCodes error -match glob -result {couldn't open *}
 
+test block-path {a block path replaces the channel noise of every MOSFET in it, and only that} -body {
+    set totals [noise::parse_totals [join {
+        "inoise_total.m.xgates.x0.msky130_fd_pr__nfet_g5v0d10v5.id = 3e-6"
+        "inoise_total.m.xgates.x1.msky130_fd_pr__pfet_g5v0d10v5.id = -nan"
+        "inoise_total.m.xgates.x1.msky130_fd_pr__pfet_g5v0d10v5.1overf = 4e-6"
+        "inoise_total.m.xstring.x2.msky130_fd_pr__nfet_g5v0d10v5.id = 12e-6"
+    } \n]]
+    set switch_v [expr {sqrt(4.0 * 1.380649e-23 * 300.0 * 1000.0 * 10000.0)}]
+    set expected [expr {sqrt(16e-12 + 144e-12 + $switch_v * $switch_v)}]
+    near [noise::input_total $totals {xgates} 1000.0 300.0 10000.0] $expected 0.001
+} -result 1
+
 cleanupTests
