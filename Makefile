@@ -18,7 +18,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: $(LAYOUT_BLOCKS:%=build/layout/%.gds)
 
 # Run Magic inside build/layout, so that nothing it leaves lands in the sources
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout && rm -f $@
 	@echo "magic layout/$*.tcl"
 	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1 \

@@ -4,37 +4,7 @@ load tyrafe_input -silent
 units internal
 snap internal
 
-# Paint one box, corners in um
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# Drop a via from metal1 to metal2 centred on x y
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
-    rect m2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-# Drop a via from metal2 to metal3 centred on x y
-proc via2 {x y} {
-    rect m2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
-    rect m3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-# Run a horizontal metal line of width 0.4 at height y
-proc hline {layer x1 x2 y {width 0.4}} {
-    set half [expr {$width / 2.0}]
-    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-}
-
-# Run a vertical metal line of width 0.4 at x
-proc vline {layer x y1 y2 {width 0.4}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-}
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 # Place one generated device with its centre on x y
 proc device {name kind params x y} {
@@ -73,16 +43,15 @@ proc tapbar {kind x1 y1 x2 y2} {
     rect m1 $x1 $y1 $x2 $y2
 }
 
-# Label a net on a box of metal
-proc tag {name layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name center $layer
-}
-
-# Label a port on a box of metal
-proc pin {name layer index x1 y1 x2 y2} {
-    tag $name $layer $x1 $y1 $x2 $y2
-    port make $index
+# Contact a pair of three-finger cascodes centred on x, one a row: sources
+# (strips 0 and 2) on the row's centre line, drains (strips 1 and 3) dy outside it
+proc cascode_vias {x ytop ybottom dy} {
+    foreach k {0 1 2 3} {
+        set xs [expr {$x - 4.935 + 3.29 * $k}]
+        set d [expr {$k % 2 ? $dy : 0.0}]
+        via1 $xs [expr {$ytop + $d}]
+        via1 $xs [expr {$ybottom - $d}]
+    }
 }
 
 # Floorplan, in um from the lower left corner
@@ -90,6 +59,7 @@ set right 75.0
 set xmirror 30.3
 set ymirror_bottom 5.0
 set ymirror_top 12.4
+set dm 1.0
 set xncas 67.1
 set xpair 15.9
 set ypair_bottom 21.2
@@ -110,10 +80,13 @@ set xmirrcol 58.0
 set xmirlcol 59.0
 set xfbcol 60.3
 
-# Place the summing mirror, two rows of 16 fingers
-set mirror {w 6 l 3 nf 16}
-device mirror_top nfet $mirror $xmirror $ymirror_top
-device mirror_bottom nfet $mirror $xmirror $ymirror_bottom
+# Place the summing mirror, two rows of 16 fingers, with gate contacts only
+# on the strapped side between the rows and bare source and drain stripes,
+# contacted to metal1 only under their vias: far-side gate contacts added
+# 7 fF to fb, and full metal1 stripes beside each gate another 20 fF
+set mirror {w 6 l 3 nf 16 diffcov 40 viadrn 0 viasrc 0}
+device mirror_top nfet [dict merge $mirror {topc 0}] $xmirror $ymirror_top
+device mirror_bottom nfet [dict merge $mirror {botc 0}] $xmirror $ymirror_bottom
 
 # Place the NMOS cascodes beside the mirror
 set ncas {w 5 l 3 nf 3}
@@ -166,52 +139,43 @@ set bottom_pattern {r l l r r l l r}
 for {set k 0} {$k <= 16} {incr k} {
     set x [expr {$xmirror - 26.32 + 3.29 * $k}]
     if {$k % 2 == 0} {
-        via1 $x [expr {$ymirror_top + 1.6}]
-        via1 $x [expr {$ymirror_bottom - 1.6}]
+        stripe $x [expr {$ymirror_top + $dm}]
+        stripe $x [expr {$ymirror_bottom - $dm}]
         continue
     }
     set drain [expr {($k - 1) / 2}]
     if {[lindex $top_pattern $drain] eq "l"} {
-        via1 $x $ymirror_top
+        stripe $x $ymirror_top
     } else {
-        via1 $x [expr {$ymirror_top - 1.6}]
+        stripe $x [expr {$ymirror_top - $dm}]
     }
     if {[lindex $bottom_pattern $drain] eq "r"} {
-        via1 $x $ymirror_bottom
+        stripe $x $ymirror_bottom
     } else {
-        via1 $x [expr {$ymirror_bottom + 1.6}]
+        stripe $x [expr {$ymirror_bottom + $dm}]
     }
 }
 set mirror_end [expr {$xmirror + 26.52}]
-hline m2 2.0 $mirror_end [expr {$ymirror_top + 1.6}]
-hline m2 2.0 $mirror_end [expr {$ymirror_bottom - 1.6}]
-via1 2.3 [expr {$ymirror_top + 1.6}]
-via1 2.3 [expr {$ymirror_bottom - 1.6}]
+hline m2 2.0 $mirror_end [expr {$ymirror_top + $dm}]
+hline m2 2.0 $mirror_end [expr {$ymirror_bottom - $dm}]
+via1 2.3 [expr {$ymirror_top + $dm}]
+via1 2.3 [expr {$ymirror_bottom - $dm}]
 
 # Run mirl and mirr into the cascode sources, crossing rows in metal3
 set xncas_source [expr {$xncas + 1.645}]
 hline m2 [expr {$xmirror - 23.2}] [expr {$xncas_source + 0.2}] $ymirror_top
 hline m2 [expr {$xmirror - 23.2}] [expr {$xncas_source + 0.2}] $ymirror_bottom
-hline m2 [expr {$xmirror - 23.2}] [expr {$xmirlcol + 0.2}] [expr {$ymirror_top - 1.6}]
-hline m2 [expr {$xmirror - 23.2}] [expr {$xmirlcol + 0.2}] [expr {$ymirror_bottom + 1.6}]
-vline m3 $xmirrcol [expr {$ymirror_bottom - 0.2}] [expr {$ymirror_top - 1.4}]
-vline m3 $xmirlcol [expr {$ymirror_bottom + 1.4}] [expr {$ymirror_top + 0.2}]
+hline m2 [expr {$xmirror - 23.2}] [expr {$xmirlcol + 0.2}] [expr {$ymirror_top - $dm}]
+hline m2 [expr {$xmirror - 23.2}] [expr {$xmirlcol + 0.2}] [expr {$ymirror_bottom + $dm}]
+vline m3 $xmirrcol [expr {$ymirror_bottom - 0.2}] [expr {$ymirror_top - $dm + 0.2}]
+vline m3 $xmirlcol [expr {$ymirror_bottom + $dm - 0.2}] [expr {$ymirror_top + 0.2}]
 via2 $xmirrcol $ymirror_bottom
-via2 $xmirrcol [expr {$ymirror_top - 1.6}]
+via2 $xmirrcol [expr {$ymirror_top - $dm}]
 via2 $xmirlcol $ymirror_top
-via2 $xmirlcol [expr {$ymirror_bottom + 1.6}]
-foreach k {0 2} {
-    set x [expr {$xncas - 4.935 + 3.29 * $k}]
-    via1 $x $ymirror_top
-    via1 $x $ymirror_bottom
-}
+via2 $xmirlcol [expr {$ymirror_bottom + $dm}]
+cascode_vias $xncas $ymirror_top $ymirror_bottom 1.6
 
 # Take fb and gn out to the right edge
-foreach k {1 3} {
-    set x [expr {$xncas - 4.935 + 3.29 * $k}]
-    via1 $x [expr {$ymirror_top + 1.6}]
-    via1 $x [expr {$ymirror_bottom - 1.6}]
-}
 hline m2 [expr {$xfbcol - 0.2}] $right [expr {$ymirror_top + 1.6}]
 hline m2 [expr {$xncas - 1.845}] $right [expr {$ymirror_bottom - 1.6}]
 
@@ -333,16 +297,7 @@ foreach y [list [expr {$ypair_bottom - 1.4}] [expr {$ypair_top - 1.4}] \
 }
 
 # Join the cascode sources to the fold nodes and take fa and gp to the right edge
-foreach k {0 2} {
-    set x [expr {$xpcas - 4.935 + 3.29 * $k}]
-    via1 $x $yfold_top
-    via1 $x $yfold_bottom
-}
-foreach k {1 3} {
-    set x [expr {$xpcas - 4.935 + 3.29 * $k}]
-    via1 $x [expr {$yfold_top + 1.3}]
-    via1 $x [expr {$yfold_bottom - 1.3}]
-}
+cascode_vias $xpcas $yfold_top $yfold_bottom 1.3
 hline m2 [expr {$xpcas - 1.845}] $right [expr {$yfold_top + 1.3}]
 hline m2 [expr {$xpcas - 1.845}] $right [expr {$yfold_bottom - 1.3}]
 

@@ -1,0 +1,56 @@
+Summing-mirror gates read as wiring on fb
+=========================================
+
+Failure
+-------
+The capacitance-only extraction of the first drawn tyrafe_input gave fb 78.0 fF of wiring
+(``make wiring``, extracted layout), against the 20 fF that the floorplan allows fa and fb.
+tyrafe_output adds its own 14.8 fF.
+
+Cause
+-----
+fb is the gate net of the summing mirror: 32 fingers of 6 um by 3 um in two rows, strapped
+between the rows. Magic counts three things on it that lie inside the generated devices, not in
+the drawn wiring:
+
+- the fringe between each gate and the local-interconnect and metal1 stripes over its source
+  and drain, 192 um of gate edge on each side, which scales with the mirror's total width and
+  not with its finger count;
+- the field poly at the finger ends and between the rows, to the substrate;
+- the poly and contacts of the generator's second gate contact row on the far side of each row.
+
+The drawn wiring of fb (the strap, its metal3 riser and the metal2 line to the edge) is a few fF.
+
+Attempts
+--------
+Each figure is fb in tyrafe_input from its capacitance-only extraction.
+
+1. Each row keeps its gate contacts only on the strapped side between the rows (``topc 0`` on
+   the top row, ``botc 0`` on the bottom row): 70.9 fF (vss 43.3, mirl 13.3, mirr 12.2).
+2. A trial build also cut the source and drain contact coverage to 60% (``diffcov 60``):
+   70.5 fF. The generator still ran metal1 and its contacts along each whole stripe, so the
+   fringe barely moved. Not kept.
+3. A trial build then drew metal1 only over the contacts (``full_metal 0``): 70.5 fF, no change,
+   for the same reason. Not kept.
+4. The stripes were generated bare of metal1 (``viasrc 0 viadrn 0``), each contacted to metal1
+   only under its own via: 57.9 fF.
+5. With that, the diffusion contacts over the middle 60% of each stripe (``diffcov 60``) in a
+   trial build: 51.4 fF.
+6. The contacts over the middle 40% (``diffcov 40``), with the mirror's three metal2 lines a row
+   moved from 1.6 um to 1.0 um off the row's centre so that the vias stay on the shortened
+   stripes: 46.4 fF (31.9 fF to the substrate, mirl 6.7, mirr 5.6). This is the drawn layout,
+   with DRC clean and LVS matched (``signoff run signoff/tyrafe_input.toml``).
+
+What is left is the field poly of 32 gates to the substrate and the drains' fringe. A layout with
+fewer, wider fingers would shorten the field poly at the finger ends, but it would redraw the whole
+block for a part of 32 fF.
+
+Result
+------
+The mirror's own gate capacitance on fb is about 1.2 pF (576 um2 of thick-oxide gate in
+saturation), so the 46.4 fF is about 4% more, and the mirror pole moves by that much. The
+uncontacted 1.8 um at each stripe end adds some tens of ohms to each stripe, against the
+mirror's 1/gm of tens of kohm. gain_error, phase_margin and settling are judged on this
+extraction by the whole run (figures in the README). fa reads 4.7 fF in tyrafe_input and 16.4 fF
+in tyrafe_output, 21.1 fF in all; 7.8 fF of that is fa to fb across the floating current source,
+whose two ends move together. Both figures stay listed as unmet in ``signoff/pending``.
