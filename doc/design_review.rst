@@ -3,9 +3,11 @@ TYRAFE design review
 
 The plan was reviewed against the specification and the locked limits before any circuit was drawn.
 Each finding below gives the case that failed in the plan, its severity, the fix, and the testbench
-or run that now covers it. Figures are from the schematic (junction areas and estimated wire loads,
-no layout extracted yet). "Whole run" means ``signoff run signoff/tyrafe.toml`` at the tt, ss_cold
-and ff_hot corners. "Crossings" means ``make crossings``, which runs outside CI.
+or run that now covers it. Figures for DR-1 to DR-11 are from the schematic (junction areas and
+estimated wire loads, before any layout was drawn), and those for DR-12 from the capacitance-only
+extraction of tyrafe_input, tyrafe_output and tyrafe_feedback with tyrafe_bias as a schematic.
+"Whole run" means ``signoff run signoff/tyrafe.toml`` at the tt, ss_cold and ff_hot corners.
+"Crossings" means ``make crossings``, which runs outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -103,3 +105,34 @@ and ff_hot corners. "Crossings" means ``make crossings``, which runs outside CI.
        model takes its poles and zero from the loop bench once it exists.
      - settle bench, whole run: no overshoot at any corner. The model row stands in
        ``signoff/pending``.
+   * - DR-12
+     - The Miller capacitors were single 39 x 39 um cap_mim_m3_1 devices, but the kit's Magic
+       generator clamps w and l at 30 um and only warns. The drawn capacitors would come out near
+       1.8 pF against 3.07 pF and fail LVS, and shrinking the schematic to match would bring back
+       DR-3's 49 to 52 deg.
+     - serious
+     - Each Miller capacitor is four 19.5 x 19.5 um units in the schematic (the same 1,521 um2),
+       drawn as a 2 x 2 array in ``layout/tyrafe_output.tcl``. The schematic corners were run again
+       before drawing.
+     - ``signoff run signoff/tyrafe_output.toml``: LVS matches, 20 devices. Whole run on the
+       extracted core with tyrafe_bias as a schematic: 77.5 deg at ss_cold (loop bench), 5.55 us at
+       ff_hot (settle bench).
+   * - DR-13
+     - A model that clips the first stage at the tail current, takes its output pole at idle and
+       types in Cm settles about 12% early at tt and 22% early at ss_cold.
+     - serious
+     - The characterisation will measure the clip current of tyrafe_input with gp and gn held at
+       idle, take Cm from an AC run of tyrafe_output at each corner, and model the output stage as
+       gm2(Vout) into the ADC load. The block benches that it will reuse exist
+       (``benches/input_block.sp``, ``benches/output_block.sp``, ``benches/feedback_block.sp``).
+     - Open. The Verilog-A model does not exist yet, so no run covers this finding. The row
+       model_agreement stands in ``signoff/pending``.
+   * - DR-14
+     - A circuit slip that the characterisation sees moves the model and the transistors together,
+       so settling_error_pct stays small, and no planted fault could show a model figure moving.
+     - serious
+     - The model bench will also print the model's two-point gain error in each range, held by a
+       project row to the specification's 1%, and the second circuit fault will be a slip in the
+       feedback taps.
+     - Open. Neither the model nor its row exists yet. The fault stands in ``signoff/pending`` as
+       fault_model_circuit.

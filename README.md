@@ -30,44 +30,82 @@ PD high powers the channel down. Every mirror gate is pulled to its off rail, gp
 
 ## Results
 
-Every figure below is from the schematic (junction areas and estimated wire loads, no layout extracted yet), from the whole run `signoff run signoff/tyrafe.toml` at the tt, ss_cold and ff_hot corners of the limits file. The worst corner is named.
+Every figure below is from the whole run `signoff run signoff/tyrafe.toml` that `.ci/run` made on a clean clone of commit e58374a, at the tt, ss_cold and ff_hot corners of the limits file. In that run tyrafe_input, tyrafe_output and tyrafe_feedback are simulated from the capacitance-only extraction of their drawn layout and tyrafe_bias from its schematic, so every source reads "extracted core, bias schematic". The worst corner is named.
 
 | Row | Limit | Worst value | Where | Source |
 |---|---|---|---|---|
-| Gain error, two-point slope, each range | within 1% | -0.025% | ff_hot, gain 20 | schematic |
-| Phase margin, gain-5 range, ADC load | at least 55 deg | 76.7 deg | ss_cold | schematic |
-| Swing from ground at 1% gain loss, ss_cold | at most 200 mV | 8.8 mV | gain 20 | schematic |
-| Swing from the supply at 1% gain loss, ss_cold | at most 200 mV | 15.1 mV | gain 20 | schematic |
-| Output-stage idle current, every corner and supply | 4.8 to 20 uA | 7.9 to 12.6 uA | ss_cold 3.0 V, ff_hot 3.6 V | schematic |
-| Output-stage idle current, typical | 8 to 12 uA | 10.1 uA | tt | schematic |
-| 0.1% settling of a 1 V step, gain 5 | at most 10 us | 5.3 us | ff_hot | schematic |
-| Input offset, largest of 30 mismatch samples | at most 9 mV | 3.0 mV | tt | schematic |
-| Total supply current | at most 80 uA | 23.1 uA | tt | schematic |
-| Whole channel through the clocked ADC, typical | within 1% | 0.006% | tt | schematic |
-| Whole channel through the clocked ADC, every corner | within 1% | -0.017% | ff_hot | schematic |
-| Input noise, 1 Hz to 10 kHz, gain 20 (stretch) | at most 25 uV rms | 16.9 uV rms | ff_hot | schematic, .noise |
+| Gain error, two-point slope, each range | within 1% | -0.024% | ff_hot, gain 20 | extracted core, bias schematic |
+| Phase margin, gain-5 range, ADC load | at least 55 deg | 77.5 deg | ss_cold | extracted core, bias schematic |
+| Swing from ground at 1% gain loss, ss_cold | at most 200 mV | 8.8 mV | gain 20 | extracted core, bias schematic |
+| Swing from the supply at 1% gain loss, ss_cold | at most 200 mV | 15.4 mV | gain 20 | extracted core, bias schematic |
+| Output-stage idle current, every corner and supply | 4.8 to 20 uA | 7.6 to 13.0 uA | ss_cold 3.0 V, ff_hot 3.6 V | extracted core, bias schematic |
+| Output-stage idle current, typical | 8 to 12 uA | 10.1 uA | tt | extracted core, bias schematic |
+| 0.1% settling of a 1 V step, gain 5 | at most 10 us | 5.55 us | ff_hot | extracted core, bias schematic |
+| Input offset, largest of 30 mismatch samples | at most 9 mV | 4.8 mV | tt, sample 12 | extracted core, bias schematic |
+| Total supply current | at most 80 uA | 23.2 uA | tt | extracted core, bias schematic |
+| Whole channel through the clocked ADC, typical | within 1% | 0.007% | tt | extracted core, bias schematic |
+| Whole channel through the clocked ADC, every corner | within 1% | -0.014% | ff_hot | extracted core, bias schematic |
+| Input noise, 1 Hz to 10 kHz, gain 20 (stretch) | at most 25 uV rms | 16.8 uV rms | ff_hot | extracted core, bias schematic, .noise |
 | Model against transistors, 0.1% settling time | within 10% | not measured | | the model is not built yet |
 | THD at 1 kHz, 2 Vpp, gain 5 (stretch) | at most -60 dB | not measured | | the model is not built yet |
 
 ![Channel at tt: power-up with PD high, PD release, two bridge levels at gain 5, RANGE rise, two levels at gain 20](doc/channel_tt.png)
 
-The plot is the channel bench at tt on the schematic (`make plots`, which needs gnuplot). OUT and the ADC's sampling capacitor are shown; the capacitor is reset to mid-supply in each convert phase.
+The plot is the channel bench at tt on the extracted core (`make plots`, which needs gnuplot). OUT and the ADC's sampling capacitor are shown, and the capacitor is reset to mid-supply in each convert phase.
 
-The noise figure is an estimate from .noise. The kit gives a fully-on nfet_g5v0d10v5 negative channel noise, so the noise bench takes the share of the on transmission gate at inn as 4kT times its measured on-resistance. `signoff/pending` lists everything that is not met or not built yet. CI prints it.
+The noise figure is an estimate from .noise. The kit gives a fully-on nfet_g5v0d10v5 negative channel noise, so the noise bench replaces the channel noise of every MOSFET in tyrafe_feedback with 4kT times the on-resistance of the gate, measured at inn. The off gate and the range inverter put no channel noise on inn.
+
+Each drawn block also has its own configuration, whose row is judged on that block's extraction alone, loaded by its neighbours as schematics.
+
+| Configuration | Row | Limit | Worst value | Where |
+|---|---|---|---|---|
+| `signoff/tyrafe_input.toml` | First-stage DC gain, pair to gp and gn, tyrafe_output as load | at least 70 dB | 73.3 dB | ff_hot |
+| `signoff/tyrafe_output.toml` | Current that OUT sinks and sources 200 mV from each rail, 3.0 V | at least 130 uA | 3561 uA | ff_hot |
+| `signoff/tyrafe_feedback.toml` | Tap ratio against 1/5 and 1/20 | within 0.05% | -0.00013% | ss_cold, gain 5 |
+
+`make mismatch` runs gain (both ranges), quiescent and loop over 30 fixed-seed samples at tt and writes each figure's range and sigma to `doc/records/mismatch.txt`. `make crossings` runs the short benches and the three block benches at the four crossings of the locked corners (slow and cold with low passives, fast and hot with high passives, and each with the other supply) and writes `doc/records/crossings.txt`. Both run outside CI on the extracted core, and both records are committed with every miss in them. In the crossings record all 32 runs pass; the tightest figures there are 75.9 deg of phase margin at ss_cold with low passives, 6.98 us of settling and 72.0 dB of first-stage gain at ff_hot with high passives. In the mismatch record gain_error spans -0.087% to 0.182% (sigma 0.062%), the output-stage idle current 9.24 to 11.49 uA (sigma 0.57 uA) and the phase margin 78.5 to 79.7 deg (sigma 0.29 deg).
+
+`signoff/pending` lists everything that is not met or not built yet, and CI prints it.
+
+## Layout
+
+tyrafe_input, tyrafe_output and tyrafe_feedback are drawn by one Magic Tcl script each in `layout/`, which places the PDK's generated devices at fixed coordinates and joins them with explicit wires. `make layout` writes `build/layout/BLOCK.gds`. Each block passes both DRC decks and LVS in its own configuration. tyrafe_bias stays a schematic.
+
+| Block | Size | Area | Extracted wiring | Nets that the loop budget names |
+|---|---|---|---|---|
+| tyrafe_input | 75.0 x 48.1 um | 3606.4 um2 | 337.0 fF | inn 16.8, gp 4.7, gn 3.2, fa 4.7, fb 46.4 fF |
+| tyrafe_output | 89.1 x 73.0 um | 6502.8 um2 | 650.3 fF | gp 209.2, gn 191.8, fa 16.4, fb 14.8 fF |
+| tyrafe_feedback | 94.4 x 92.9 um | 8768.9 um2 | 118.5 fF | inn 14.6, tap1 8.6, tap4 8.9 fF |
+
+Areas and total wiring are from `signoff run` on each block's configuration, and the net figures from `make wiring` (`doc/records/wiring.txt`), both on the capacitance-only extraction. The plan allows 30 fF on inn, 60 fF on each of gp and gn, 20 fF on each of fa and fb, and 10 fF on each tap. gp and gn miss it in tyrafe_output, because Magic reads the metal4 over each generated MIM unit as coupling to its bottom plate on out. That part lies in parallel with the Miller capacitors, and the rows above are met with it, but the miss stays in `signoff/pending` (see `doc/failures/miller_plate_coupling.rst`). fb misses it too: in tyrafe_input it is the summing mirror's gate net, and after six attempts Magic still reads 46.4 fF on it, mostly the field poly of its 32 gates to the substrate and their fringe to the drains, beside 1.2 pF of gate (see `doc/failures/mirror_gate_wiring.rst`). fa is within 20 fF in each block but reads 21.1 fF over both. Both misses stay in `signoff/pending`.
+
+![tyrafe_input](doc/layout_tyrafe_input.png)
+
+The input stage: the pair in two common-centroid rows (ABBA over BAAB) with a dummy at each end, the tail beside it, the fold sources and the summing mirror interdigitated.
+
+![tyrafe_output](doc/layout_tyrafe_output.png)
+
+The output stage: each translinear loop in one row of equal fingers beside its output device, the output PMOS in its own n-well on vddo, and the two 2 x 2 Miller arrays over field.
+
+![tyrafe_feedback](doc/layout_tyrafe_feedback.png)
+
+The feedback string: 20 units and two dummies as straight bars at one pitch, joined in metal1, with the transmission gates at the vref end and equal tap wires.
+
+A planted layout fault, `tests/faults/pair_unit_crossed.patch`, joins one pair unit's drain to the other side in `layout/tyrafe_input.tcl`, and its configuration's LVS must fail on it. The planted circuit fault, `tests/faults/range_decode_inverted.patch`, inverts the range decode in the schematic and the layout of tyrafe_feedback alike, and the row gain_error must fail on it.
 
 ## Running it
 
-You need `signoff`, the project's sign-off command, with ngspice 45, Tcl and the sky130A PDK under `PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. While the model and the layouts are missing, the whole run ends in SIGNOFF OPEN, because the row model_agreement fails and stands in `signoff/pending`.
+You need `signoff`, the project's sign-off command, with ngspice 45, Magic, netgen, KLayout, Tcl and the sky130A PDK under `PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. The three block configurations end in SIGNOFF PASS. While the model is missing, the whole channel's run ends in SIGNOFF OPEN, because the row model_agreement fails and stands in `signoff/pending`.
 
 Run the whole channel at the typical corner:
 
     make channel
 
-Run the tests (the tcltest suite, then `signoff run` on each configuration in `signoff/`, then the pending list):
+Run the tests (the tcltest suite, the layout from source, then `signoff run` on each configuration in `signoff/`, then the pending list):
 
     make test
 
-`make crossings` runs the short benches at the crossings of the locked corners (slow and cold with low passives, fast and hot with high passives, and each with the other supply), outside CI. It records every run in `build/crossings.log` and fails on any miss; it misses today only where signoff judges the typical-only idle-current window at a crossing corner, as `signoff/pending` says.
+`.ci/run` installs what it needs and runs `make test`. On a clean clone it took 6 min 56 s on 8 cores (`make test` 414 s), most of it in the whole channel's run, where the swing bench's DC sweep needs gmin stepping at nearly every point.
 
 ## Layout of the repository
 
@@ -75,6 +113,8 @@ Run the tests (the tcltest suite, then `signoff run` on each configuration in `s
 |---|---|
 | circuit | One hand-written SPICE subcircuit for each block, and the top level |
 | benches | ngspice testbenches, their shared fixtures and the noise-sum helper |
-| signoff | The sign-off configuration, the locked limits and the pending list |
+| layout | One Magic Tcl script for each drawn block, and the drawing steps they share |
+| scripts | Record, wiring, plot and crossing helpers |
+| signoff | The sign-off configurations, the locked limits and the pending list |
 | tests | The tcltest suite, its cases and the planted faults |
-| doc | The design review and notes on design failures |
+| doc | The design review, notes on design failures, the records and the plots |
