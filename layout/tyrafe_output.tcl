@@ -28,12 +28,16 @@ proc device {name type params x y} {
     select clear
 }
 
-# Join the strips of one parity to a metal2 bus centred at y
-proc bus {cx nf pitch parity y half} {
+# Join the strips of one parity to a metal2 bus centred at y, contacting bare
+# strips of local interconnect up to metal1 under the bus
+proc bus {cx nf pitch parity y half {bare 0}} {
     set first {}
     for {set k $parity} {$k <= $nf} {incr k 2} {
         set x [expr {$cx + ($k - $nf / 2.0) * $pitch}]
         wire metal1 [expr {$x - 0.13}] [expr {$y - $half + 0.07}] [expr {$x + 0.13}] [expr {$y + $half - 0.07}]
+        if {$bare} {
+            wire viali [expr {$x - 0.085}] [expr {$y - $half + 0.15}] [expr {$x + 0.085}] [expr {$y + $half - 0.15}]
+        }
         wire via1 [expr {$x - 0.13}] [expr {$y - $half + 0.1}] [expr {$x + 0.13}] [expr {$y + $half - 0.1}]
         if {$first eq {}} {set first $x}
         set last $x
@@ -112,7 +116,8 @@ set xnstack2 14.52
 set xnstack1 18.87
 set inner {nf 3 botc 0 viagb 100 grc 0}
 device pdn $nmos {w 2 l 0.5 nf 1 botc 0 viagb 100 grc 0} $xpdn $yn
-device nfloat $nmos [dict merge $loop $inner] $xnfloat $yn
+# The floating source's strips are bare of metal1: full strips coupled fa to fb by 7.8 fF
+device nfloat $nmos [dict merge $loop $inner {viasrc 0 viadrn 0}] $xnfloat $yn
 device nclass $nmos [dict merge $loop $inner] $xnclass $yn
 device nstack2 $nmos [dict merge $loop $inner] $xnstack2 $yn
 device nstack1 $nmos [dict merge $loop {nf 3 botc 0 viagb 100}] $xnstack1 $yn
@@ -120,7 +125,8 @@ device nout $nmos [dict merge $loop {nf 20 botc 0 viagb 100}] 57.0 $yn
 
 # Place the PMOS row, output device in its own well on vddo
 device pdp $pmos {w 2 l 0.5 nf 1 topc 0 viagt 100} 2.6 $yp
-device pfloat $pmos [dict merge $loop {nf 6 topc 0 viagt 100}] 7.305 $yp
+# The floating source's strips are bare here too
+device pfloat $pmos [dict merge $loop {nf 6 topc 0 viagt 100 viasrc 0 viadrn 0}] 7.305 $yp
 device pclass $pmos [dict merge $loop {nf 6 topc 0 viagt 100}] 14.585 $yp
 device pstack2 $pmos [dict merge $loop {nf 6 topc 0 viagt 100}] 21.865 $yp
 device pstack1 $pmos [dict merge $loop {nf 6 topc 0 viagt 100}] 29.145 $yp
@@ -135,7 +141,10 @@ device cmn $mim {w 19.5 l 19.5 nx 2 ny 2 bconnect 0} 67.12 21.1
 bus $xpdn 1 0.79 1 [expr {$yn + 0.24}] 0.35
 tie $xpdn 1 0.79 0 [expr {$yn - 1.695}] [expr {$yn - 1.1}]
 wire metal2 2.9 [expr {$yn - 0.11}] 3.6 [expr {$yn + 0.59}]
-foreach x [list $xnfloat $xnclass $xnstack2] {
+# The floating source's bare strips
+bus $xnfloat 3 0.99 1 $ynbus_hi 0.9 1
+bus $xnfloat 3 0.99 0 $ynbus_lo 0.9 1
+foreach x [list $xnclass $xnstack2] {
     bus $x 3 0.99 1 $ynbus_hi 0.9
     bus $x 3 0.99 0 $ynbus_lo 0.9
 }
@@ -148,8 +157,9 @@ bus 57.0 20 0.99 0 $ynbus_lo 0.9
 bus 2.6 1 0.79 1 [expr {$yp - 0.37}] 0.35
 tie 2.6 1 0.79 0 [expr {$yp + 1.1}] [expr {$yp + 1.72}]
 wire metal2 2.9 [expr {$yp - 0.72}] 3.6 [expr {$yp - 0.02}]
-bus 7.305 6 0.99 0 $ypbus_hi 0.9
-bus 7.305 6 0.99 1 $ypbus_lo 0.9
+# The floating source's bare strips
+bus 7.305 6 0.99 0 $ypbus_hi 0.9 1
+bus 7.305 6 0.99 1 $ypbus_lo 0.9 1
 bus 14.585 6 0.99 0 $ypbus_hi 0.9
 bus 14.585 6 0.99 1 $ypbus_lo 0.9
 bus 21.865 6 0.99 0 $ypbus_hi 0.9

@@ -5,7 +5,7 @@ Failure
 -------
 The capacitance-only extraction of the first drawn tyrafe_input gave fb 78.0 fF of wiring
 (``make wiring``, extracted layout), against the 20 fF that the floorplan allows fa and fb.
-tyrafe_output adds its own 14.8 fF.
+tyrafe_output added its own 14.8 fF.
 
 Cause
 -----
@@ -45,12 +45,20 @@ What is left is the field poly of 32 gates to the substrate and the drains' frin
 fewer, wider fingers would shorten the field poly at the finger ends, but it would redraw the whole
 block for a part of 32 fF.
 
+The floating source
+-------------------
+The same fringe, between full metal1 strips, put 7.8 fF between fa and fb across the floating
+current source in tyrafe_output, where fa read 16.4 fF and fb 14.8 fF, so fa read 21.1 fF over
+both blocks. Its two devices' strips are now bare of metal1 too and are contacted only under
+their buses: fa 11.7 fF and fb 10.6 fF in tyrafe_output (``make wiring``), with DRC clean and LVS
+matched (``signoff run signoff/tyrafe_output.toml``). fa now reads 16.4 fF over both blocks,
+within the plan, and fb 57.0 fF.
+
 Result
 ------
 The mirror's own gate capacitance on fb is about 1.2 pF (576 um2 of thick-oxide gate in
 saturation), so the 46.4 fF is about 4% more, and the mirror pole moves by that much. The
 uncontacted 1.8 um at each stripe end adds some tens of ohms to each stripe, against the
 mirror's 1/gm of tens of kohm. gain_error, phase_margin and settling are judged on this
-extraction by the whole run (figures in the README). fa reads 4.7 fF in tyrafe_input and 16.4 fF
-in tyrafe_output, 21.1 fF in all; 7.8 fF of that is fa to fb across the floating current source,
-whose two ends move together. Both figures stay listed as unmet in ``signoff/pending``.
+extraction by the whole run (figures in the README). fb stays listed as unmet in
+``signoff/pending``.

@@ -63,7 +63,7 @@ Each drawn block also has its own configuration, whose row is judged on that blo
 | `signoff/tyrafe_output.toml` | Current that OUT sinks and sources 200 mV from each rail, 3.0 V | at least 130 uA | 3561 uA | ff_hot |
 | `signoff/tyrafe_feedback.toml` | Tap ratio against 1/5 and 1/20 | within 0.05% | -0.00013% | ss_cold, gain 5 |
 
-`make mismatch` runs gain (both ranges), quiescent and loop over 30 fixed-seed samples at tt and writes each figure's range and sigma to `doc/records/mismatch.txt`. `make crossings` runs the short benches and the three block benches at the four crossings of the locked corners (slow and cold with low passives, fast and hot with high passives, and each with the other supply) and writes `doc/records/crossings.txt`. Both run outside CI on the extracted core, and both records are committed with every miss in them. In the crossings record all 32 runs pass; the tightest figures there are 75.9 deg of phase margin at ss_cold with low passives, 6.98 us of settling and 72.0 dB of first-stage gain at ff_hot with high passives. In the mismatch record gain_error spans -0.087% to 0.182% (sigma 0.062%), the output-stage idle current 9.24 to 11.49 uA (sigma 0.57 uA) and the phase margin 78.5 to 79.7 deg (sigma 0.29 deg).
+`make mismatch` runs gain (both ranges), quiescent and loop over 30 fixed-seed samples at tt and writes each figure's range and sigma to `doc/records/mismatch.txt`. `make crossings` runs the short benches and the three block benches at the four crossings of the locked corners (slow and cold with low passives, fast and hot with high passives, and each with the other supply) and writes `doc/records/crossings.txt`. Both run outside CI on the extracted core, and both records are committed with every miss in them. In the crossings record all 32 runs pass; the tightest figures there are 75.9 deg of phase margin at ss_cold with low passives, 6.98 us of settling and 72.0 dB of first-stage gain at ff_hot with high passives. In the mismatch record gain_error spans -0.087% to 0.182% (sigma 0.062%), the output-stage idle current 9.25 to 11.48 uA (sigma 0.57 uA) and the phase margin 78.5 to 79.7 deg (sigma 0.29 deg).
 
 `signoff/pending` lists everything that is not met or not built yet, and CI prints it.
 
@@ -74,10 +74,10 @@ tyrafe_input, tyrafe_output and tyrafe_feedback are drawn by one Magic Tcl scrip
 | Block | Size | Area | Extracted wiring | Nets that the loop budget names |
 |---|---|---|---|---|
 | tyrafe_input | 75.0 x 48.1 um | 3606.4 um2 | 337.0 fF | inn 16.8, gp 4.7, gn 3.2, fa 4.7, fb 46.4 fF |
-| tyrafe_output | 89.1 x 73.0 um | 6502.8 um2 | 650.3 fF | gp 209.2, gn 191.8, fa 16.4, fb 14.8 fF |
+| tyrafe_output | 89.1 x 73.0 um | 6502.8 um2 | 645.1 fF | gp 209.1, gn 191.7, fa 11.7, fb 10.6 fF |
 | tyrafe_feedback | 94.4 x 92.9 um | 8768.9 um2 | 118.5 fF | inn 14.6, tap1 8.6, tap4 8.9 fF |
 
-Areas and total wiring are from `signoff run` on each block's configuration, and the net figures from `make wiring` (`doc/records/wiring.txt`), both on the capacitance-only extraction. The plan allows 30 fF on inn, 60 fF on each of gp and gn, 20 fF on each of fa and fb, and 10 fF on each tap. gp and gn miss it in tyrafe_output, because Magic reads the metal4 over each generated MIM unit as coupling to its bottom plate on out. That part lies in parallel with the Miller capacitors, and the rows above are met with it, but the miss stays in `signoff/pending` (see `doc/failures/miller_plate_coupling.rst`). fb misses it too: in tyrafe_input it is the summing mirror's gate net, and after six attempts Magic still reads 46.4 fF on it, mostly the field poly of its 32 gates to the substrate and their fringe to the drains, beside 1.2 pF of gate (see `doc/failures/mirror_gate_wiring.rst`). fa is within 20 fF in each block but reads 21.1 fF over both. Both misses stay in `signoff/pending`.
+Areas and total wiring are from `signoff run` on each block's configuration, and the net figures from `make wiring` (`doc/records/wiring.txt`), both on the capacitance-only extraction. The plan allows 30 fF on inn, 60 fF on each of gp and gn, 20 fF on each of fa and fb, and 10 fF on each tap. gp and gn miss it in tyrafe_output, because Magic reads the metal4 over each generated MIM unit as coupling to its bottom plate on out. That part lies in parallel with the Miller capacitors, and the rows above are met with it, but the miss stays in `signoff/pending` (see `doc/failures/miller_plate_coupling.rst`). fb misses it too: in tyrafe_input it is the summing mirror's gate net, and after six attempts Magic still reads 46.4 fF on it, mostly the field poly of its 32 gates to the substrate and their fringe to the drains, beside 1.2 pF of gate (see `doc/failures/mirror_gate_wiring.rst`). fb reads 57.0 fF over both blocks and stays in `signoff/pending` too. fa reads 16.4 fF over both, since the floating source's strips in tyrafe_output were also left bare of metal1.
 
 ![tyrafe_input](doc/layout_tyrafe_input.png)
 
