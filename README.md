@@ -30,7 +30,7 @@ PD high powers the channel down. Every mirror gate is pulled to its off rail, gp
 
 ## Results
 
-Every figure below is from the whole run `signoff run signoff/tyrafe.toml` that `.ci/run` made on a clean clone of commit e58374a, at the tt, ss_cold and ff_hot corners of the limits file. In that run tyrafe_input, tyrafe_output and tyrafe_feedback are simulated from the capacitance-only extraction of their drawn layout and tyrafe_bias from its schematic, so every source reads "extracted core, bias schematic". The worst corner is named.
+Every figure below is from the whole run `signoff run signoff/tyrafe.toml` that `.ci/run` made on a clean clone of commit 12286c5, at the tt, ss_cold and ff_hot corners of the limits file. In that run tyrafe_input, tyrafe_output and tyrafe_feedback are simulated from the capacitance-only extraction of their drawn layout and tyrafe_bias from its schematic, so every source reads "extracted core, bias schematic". The worst corner is named.
 
 | Row | Limit | Worst value | Where | Source |
 |---|---|---|---|---|
@@ -42,7 +42,7 @@ Every figure below is from the whole run `signoff run signoff/tyrafe.toml` that 
 | Output-stage idle current, typical | 8 to 12 uA | 10.1 uA | tt | extracted core, bias schematic |
 | 0.1% settling of a 1 V step, gain 5 | at most 10 us | 5.55 us | ff_hot | extracted core, bias schematic |
 | Input offset, largest of 30 mismatch samples | at most 9 mV | 4.8 mV | tt, sample 12 | extracted core, bias schematic |
-| Total supply current | at most 80 uA | 23.2 uA | tt | extracted core, bias schematic |
+| Total supply current | at most 80 uA | 23.1 uA | tt | extracted core, bias schematic |
 | Whole channel through the clocked ADC, typical | within 1% | 0.007% | tt | extracted core, bias schematic |
 | Whole channel through the clocked ADC, every corner | within 1% | -0.014% | ff_hot | extracted core, bias schematic |
 | Input noise, 1 Hz to 10 kHz, gain 20 (stretch) | at most 25 uV rms | 16.8 uV rms | ff_hot | extracted core, bias schematic, .noise |
@@ -105,7 +105,7 @@ Run the tests (the tcltest suite, the layout from source, then `signoff run` on 
 
     make test
 
-`.ci/run` installs what it needs and runs `make test`. On a clean clone it took 6 min 56 s on 8 cores (`make test` 414 s), most of it in the whole channel's run, where the swing bench's DC sweep needs gmin stepping at nearly every point.
+`.ci/run` installs what it needs and runs `make test`. On a clean clone it took 6 min 32 s on 8 cores (`make test` 390 s), most of it in the whole channel's run, where the swing bench's DC sweep needs gmin stepping at nearly every point.
 
 ## Layout of the repository
 
