@@ -1,5 +1,19 @@
 # Drawing steps shared by the block scripts in this folder, corners in um
 
+# Place one generated device of the kit (sky130_fd_pr__KIND) with its centre on x y, and keep
+# the spot in ::at
+proc device {name kind params x y} {
+    box values 0 0 0 0
+    set base [sky130::sky130_fd_pr__${kind}_defaults]
+    magic::gencell sky130::sky130_fd_pr__$kind $name {*}[dict merge $base $params]
+    select cell $name
+    lassign [box values] llx lly urx ury
+    move e [expr {round($x / 0.005 - ($llx + $urx) / 2.0)}]i
+    move n [expr {round($y / 0.005 - ($lly + $ury) / 2.0)}]i
+    select clear
+    set ::at($name) [list $x $y]
+}
+
 # Paint one box
 proc rect {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um

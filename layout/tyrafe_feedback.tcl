@@ -12,19 +12,6 @@ proc ringtap {x y} {
     rect viali [expr {$x - 0.085}] [expr {$y - 0.5}] [expr {$x + 0.085}] [expr {$y + 0.5}]
 }
 
-# Place one generated device with its centre on x y and keep the spot
-proc device {name kind params x y} {
-    box values 0 0 0 0
-    set base [sky130::sky130_fd_pr__${kind}_defaults]
-    magic::gencell sky130::sky130_fd_pr__$kind $name {*}[dict merge $base $params]
-    select cell $name
-    lassign [box values] llx lly urx ury
-    move e [expr {round($x / 0.005 - ($llx + $urx) / 2.0)}]i
-    move n [expr {round($y / 0.005 - ($lly + $ury) / 2.0)}]i
-    select clear
-    set ::at($name) [list $x $y]
-}
-
 # Floorplan, in um from the lower left corner
 set xstring 37.2
 set ystring 46.2

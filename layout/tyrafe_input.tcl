@@ -6,17 +6,9 @@ snap internal
 
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
-# Place one generated device with its centre on x y
-proc device {name kind params x y} {
-    box values 0 0 0 0
-    set base [sky130::sky130_fd_pr__${kind}_g5v0d10v5_defaults]
-    magic::gencell sky130::sky130_fd_pr__${kind}_g5v0d10v5 $name \
-        {*}[dict merge $base {guard 0} $params]
-    select cell $name
-    lassign [box values] llx lly urx ury
-    move e [expr {round($x / 0.005 - ($llx + $urx) / 2.0)}]i
-    move n [expr {round($y / 0.005 - ($lly + $ury) / 2.0)}]i
-    select clear
+# Place one 5 V MOSFET (nfet or pfet) without its own guard ring: the block's tap bars ring them
+proc mos {name kind params x y} {
+    device $name ${kind}_g5v0d10v5 [dict merge {guard 0} $params] $x $y
 }
 
 # Paint a substrate or well tap bar strapped up to metal1
@@ -85,35 +77,35 @@ set xfbcol 60.3
 # contacted to metal1 only under their vias: far-side gate contacts added
 # 7 fF to fb, and full metal1 stripes beside each gate another 20 fF
 set mirror {w 6 l 3 nf 16 diffcov 40 viadrn 0 viasrc 0}
-device mirror_top nfet [dict merge $mirror {topc 0}] $xmirror $ymirror_top
-device mirror_bottom nfet [dict merge $mirror {botc 0}] $xmirror $ymirror_bottom
+mos mirror_top nfet [dict merge $mirror {topc 0}] $xmirror $ymirror_top
+mos mirror_bottom nfet [dict merge $mirror {botc 0}] $xmirror $ymirror_bottom
 
 # Place the NMOS cascodes beside the mirror
 set ncas {w 5 l 3 nf 3}
-device ncasl nfet $ncas $xncas $ymirror_top
-device ncasr nfet $ncas $xncas $ymirror_bottom
+mos ncasl nfet $ncas $xncas $ymirror_top
+mos ncasr nfet $ncas $xncas $ymirror_bottom
 
 # Place the input pair, ABBA over BAAB, with a dummy at each row end
 set unit {w 4.6 l 3.5 nf 1}
-device pair_top nfet {w 4.6 l 3.5 nf 4} $xpair $ypair_top
-device pair_bottom nfet {w 4.6 l 3.5 nf 4} $xpair $ypair_bottom
-device dummy1 nfet $unit [expr {$xpair - 10.075}] $ypair_top
-device dummy2 nfet $unit [expr {$xpair + 10.075}] $ypair_top
-device dummy3 nfet $unit [expr {$xpair - 10.075}] $ypair_bottom
-device dummy4 nfet $unit [expr {$xpair + 10.075}] $ypair_bottom
+mos pair_top nfet {w 4.6 l 3.5 nf 4} $xpair $ypair_top
+mos pair_bottom nfet {w 4.6 l 3.5 nf 4} $xpair $ypair_bottom
+mos dummy1 nfet $unit [expr {$xpair - 10.075}] $ypair_top
+mos dummy2 nfet $unit [expr {$xpair + 10.075}] $ypair_top
+mos dummy3 nfet $unit [expr {$xpair - 10.075}] $ypair_bottom
+mos dummy4 nfet $unit [expr {$xpair + 10.075}] $ypair_bottom
 
 # Place the tail beside the pair
-device tail nfet {w 2.5 l 5 nf 6} $xtail $ytail
+mos tail nfet {w 2.5 l 5 nf 6} $xtail $ytail
 
 # Place the fold sources, two interdigitated rows of five fingers
 set fold {w 4 l 8 nf 5}
-device fold_top pfet $fold $xfold $yfold_top
-device fold_bottom pfet $fold $xfold $yfold_bottom
+mos fold_top pfet $fold $xfold $yfold_top
+mos fold_bottom pfet $fold $xfold $yfold_bottom
 
 # Place the PMOS cascodes beside the fold sources
 set pcas {w 5 l 3 nf 3}
-device pcasl pfet $pcas $xpcas $yfold_top
-device pcasr pfet $pcas $xpcas $yfold_bottom
+mos pcasl pfet $pcas $xpcas $yfold_top
+mos pcasr pfet $pcas $xpcas $yfold_bottom
 
 # Ring the NMOS devices with substrate taps
 tapbar p 2.0 0.0 74.1 0.6
