@@ -48,13 +48,16 @@ pending:
 clean:
 	rm -rf build spec
 
+# What the record's rows cannot say about their source
+SOURCE_NOTE := Source: each block that the configuration draws is simulated from its capacitance-only extraction, and the rest (tyrafe_bias, the wires between blocks) from its schematic. signoff prints "on the schematic" on these rows all the same; signoff/pending lists that as a tool row.
+
 # Short benches at the crossings of the locked corners, outside CI
 # Every run goes into doc/records/crossings.txt, misses too, and any miss fails the target.
 CROSSINGS := ss_cold_passives_low ff_hot_passives_high ss_cold_high_supply ff_hot_low_supply
 CROSSING_BENCHES := gain loop quiescent settle channel
 BLOCK_BENCHES := tyrafe_input:input_block tyrafe_output:output_block tyrafe_feedback:feedback_block
 crossings:
-	tclsh scripts/record.tcl doc/records/crossings.txt crossings \
+	tclsh scripts/record.tcl -note '$(SOURCE_NOTE)' doc/records/crossings.txt crossings \
 	  $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),\
 	    "$(SIGNOFF) sim scripts/crossings.toml $(bench) --corner $(corner)")) \
 	  $(foreach corner,$(CROSSINGS),$(foreach pair,$(BLOCK_BENCHES),\
@@ -63,7 +66,7 @@ crossings:
 # Fixed-seed mismatch at tt, outside CI, into doc/records/mismatch.txt
 MISMATCH_BENCHES := gain quiescent loop
 mismatch:
-	tclsh scripts/record.tcl doc/records/mismatch.txt mismatch \
+	tclsh scripts/record.tcl -note '$(SOURCE_NOTE)' doc/records/mismatch.txt mismatch \
 	  $(foreach bench,$(MISMATCH_BENCHES),"$(SIGNOFF) sim signoff/tyrafe.toml $(bench) --samples 30")
 
 # Extracted wiring of the nets that the loop budget names, into doc/records/wiring.txt

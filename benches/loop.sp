@@ -15,6 +15,7 @@ xbias vdd vss iref pd pdb ntail ncas pfold pcas iabp iabn tyrafe_bias
 xinput vdd vss inp inn ntail ncas pfold pcas fa fb gp gn tyrafe_input
 xoutput vdd vss vddo vsso fa fb gp gn iabp iabn pd pdb out tyrafe_output
 xfeedback vdd vss loop_return vref inn range tyrafe_feedback
+xwires vss inp vref range inn out fa fb gp gn tyrafe_wires
 
 * Middlebrook double injection at the break
 * The 0 V source keeps the DC loop closed; the two AC runs give the voltage and current loop gains.

@@ -15,6 +15,7 @@ xbias vdd vss iref pd pdb ntail ncas pfold pcas iabp iabn tyrafe_bias
 xinput vdd vss inp inn ntail ncas pfold pcas fa fb gp gn tyrafe_input
 xoutput vdd vss vddo vsso fa fb gp gn iabp iabn pd pdb out tyrafe_output
 xfeedback vdd vss out vref inn range tyrafe_feedback
+xwires vss inp vref range inn out fa fb gp gn tyrafe_wires
 iprobe 0 inn dc 0 ac 0
 bkelvin kelvin 0 v = temper + 273.15
 

@@ -56,9 +56,9 @@ within the plan, and fb 57.0 fF.
 
 Result
 ------
-The mirror's own gate capacitance on fb is about 1.2 pF (576 um2 of thick-oxide gate in
-saturation), so the 46.4 fF is about 4% more, and the mirror pole moves by that much. The
-uncontacted 1.8 um at each stripe end adds some tens of ohms to each stripe, against the
-mirror's 1/gm of tens of kohm. gain_error, phase_margin and settling are judged on this
-extraction by the whole run (figures in the README). fb stays listed as unmet in
-``signoff/pending``.
+The mirror's own gate capacitance on fb is about 1.2 pF by hand estimate (576 um2 of thick-oxide
+gate in saturation), so the 46.4 fF is about 4% more, and the mirror pole moves by that much. The
+uncontacted 1.8 um at each stripe end adds, by estimate from the n+ sheet resistance, some tens of
+ohms to each stripe, against the mirror's 1/gm of tens of kohm. A capacitance-only extraction does
+not show it. gain_error, phase_margin and settling are judged on this extraction by the whole run
+(figures in the README). fb stays listed as unmet in ``signoff/pending``.
