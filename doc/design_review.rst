@@ -115,7 +115,7 @@ extraction of tyrafe_input, tyrafe_output and tyrafe_feedback with tyrafe_bias a
        drawn as a 2 x 2 array in ``layout/tyrafe_output.tcl``. The schematic corners were run again
        before drawing.
      - ``signoff run signoff/tyrafe_output.toml``: LVS matches, 20 devices. Whole run on the
-       extracted core with tyrafe_bias as a schematic: 77.5 deg at ss_cold (loop bench), 5.55 us at
+       extracted core with tyrafe_bias as a schematic: 77.5 deg at ss_cold (loop bench), 5.54 us at
        ff_hot (settle bench).
    * - DR-13
      - A model that clips the first stage at the tail current, takes its output pole at idle and

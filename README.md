@@ -30,7 +30,7 @@ PD high powers the channel down. Every mirror gate is pulled to its off rail, gp
 
 ## Results
 
-Every figure below is from the whole run `signoff run signoff/tyrafe.toml` that `.ci/run` made on a clean clone of commit 12286c5, at the tt, ss_cold and ff_hot corners of the limits file. In that run tyrafe_input, tyrafe_output and tyrafe_feedback are simulated from the capacitance-only extraction of their drawn layout and tyrafe_bias from its schematic, so every source reads "extracted core, bias schematic". The worst corner is named.
+Every figure below is from the whole run `signoff run signoff/tyrafe.toml` that `.ci/run` made on a clean clone of the sources of commit e9c9a94, at the tt, ss_cold and ff_hot corners of the limits file. In that run tyrafe_input, tyrafe_output and tyrafe_feedback are simulated from the capacitance-only extraction of their drawn layout and tyrafe_bias from its schematic, with estimated wire loads on the runs between the blocks (see Layout), so every source reads "extracted core, bias schematic". The worst corner is named.
 
 | Row | Limit | Worst value | Where | Source |
 |---|---|---|---|---|
@@ -40,7 +40,7 @@ Every figure below is from the whole run `signoff run signoff/tyrafe.toml` that 
 | Swing from the supply at 1% gain loss, ss_cold | at most 200 mV | 15.4 mV | gain 20 | extracted core, bias schematic |
 | Output-stage idle current, every corner and supply | 4.8 to 20 uA | 7.6 to 13.0 uA | ss_cold 3.0 V, ff_hot 3.6 V | extracted core, bias schematic |
 | Output-stage idle current, typical | 8 to 12 uA | 10.1 uA | tt | extracted core, bias schematic |
-| 0.1% settling of a 1 V step, gain 5 | at most 10 us | 5.55 us | ff_hot | extracted core, bias schematic |
+| 0.1% settling of a 1 V step, gain 5 | at most 10 us | 5.54 us | ff_hot | extracted core, bias schematic |
 | Input offset, largest of 30 mismatch samples | at most 9 mV | 4.8 mV | tt, sample 12 | extracted core, bias schematic |
 | Total supply current | at most 80 uA | 23.1 uA | tt | extracted core, bias schematic |
 | Whole channel through the clocked ADC, typical | within 1% | 0.007% | tt | extracted core, bias schematic |
@@ -55,7 +55,7 @@ The plot is the channel bench at tt on the extracted core (`make plots`, which n
 
 The noise figure is an estimate from .noise. The kit gives a fully-on nfet_g5v0d10v5 negative channel noise, so the noise bench replaces the channel noise of every MOSFET in tyrafe_feedback with 4kT times the on-resistance of the gate, measured at inn. The off gate and the range inverter put no channel noise on inn.
 
-Each drawn block also has its own configuration, whose row is judged on that block's extraction alone, loaded by its neighbours as schematics.
+Each drawn block also has its own configuration, whose row is judged on that block's extraction alone, loaded by its neighbours as schematics. Its figures below are from the same CI run.
 
 | Configuration | Row | Limit | Worst value | Where |
 |---|---|---|---|---|
@@ -63,7 +63,7 @@ Each drawn block also has its own configuration, whose row is judged on that blo
 | `signoff/tyrafe_output.toml` | Current that OUT sinks and sources 200 mV from each rail, 3.0 V | at least 130 uA | 3561 uA | ff_hot |
 | `signoff/tyrafe_feedback.toml` | Tap ratio against 1/5 and 1/20 | within 0.05% | -0.00013% | ss_cold, gain 5 |
 
-`make mismatch` runs gain (both ranges), quiescent and loop over 30 fixed-seed samples at tt and writes each figure's range and sigma to `doc/records/mismatch.txt`. `make crossings` runs the short benches and the three block benches at the four crossings of the locked corners (slow and cold with low passives, fast and hot with high passives, and each with the other supply) and writes `doc/records/crossings.txt`. Both run outside CI on the extracted core, and both records are committed with every miss in them. In the crossings record all 32 runs pass; the tightest figures there are 75.9 deg of phase margin at ss_cold with low passives, 6.98 us of settling and 72.0 dB of first-stage gain at ff_hot with high passives. In the mismatch record gain_error spans -0.087% to 0.182% (sigma 0.062%), the output-stage idle current 9.25 to 11.48 uA (sigma 0.57 uA) and the phase margin 78.5 to 79.7 deg (sigma 0.29 deg).
+`make mismatch` runs gain (both ranges), quiescent and loop over 30 fixed-seed samples at tt and writes each figure's range and sigma to `doc/records/mismatch.txt`. `make crossings` runs the short benches and the three block benches at the four crossings of the locked corners (slow and cold with low passives, fast and hot with high passives, and each with the other supply) and writes `doc/records/crossings.txt`. Both run outside CI on the extracted core, and both records are committed with every miss in them. In the crossings record all 32 runs pass; the tightest figures there are 75.9 deg of phase margin at ss_cold with low passives, 6.97 us of settling and 72.0 dB of first-stage gain at ff_hot with high passives. In the mismatch record gain_error spans -0.087% to 0.182% (sigma 0.062%), the output-stage idle current 9.25 to 11.48 uA (sigma 0.57 uA) and the phase margin 78.5 to 79.6 deg (sigma 0.29 deg).
 
 `signoff/pending` lists everything that is not met or not built yet, and CI prints it.
 
@@ -77,7 +77,7 @@ tyrafe_input, tyrafe_output and tyrafe_feedback are drawn by one Magic Tcl scrip
 | tyrafe_output | 89.1 x 73.0 um | 6502.8 um2 | 645.1 fF | gp 209.1, gn 191.7, fa 11.7, fb 10.6 fF |
 | tyrafe_feedback | 94.4 x 92.9 um | 8768.9 um2 | 118.5 fF | inn 14.6, tap1 8.6, tap4 8.9 fF |
 
-Areas and total wiring are from `signoff run` on each block's configuration, and the net figures from `make wiring` (`doc/records/wiring.txt`), both on the capacitance-only extraction. The plan allows 30 fF on inn, 60 fF on each of gp and gn, 20 fF on each of fa and fb, and 10 fF on each tap. gp and gn miss it in tyrafe_output, because Magic reads the metal4 over each generated MIM unit as coupling to its bottom plate on out. That part lies in parallel with the Miller capacitors, and the rows above are met with it, but the miss stays in `signoff/pending` (see `doc/failures/miller_plate_coupling.rst`). fb misses it too: in tyrafe_input it is the summing mirror's gate net, and after six attempts Magic still reads 46.4 fF on it, mostly the field poly of its 32 gates to the substrate and their fringe to the drains, beside 1.2 pF of gate (see `doc/failures/mirror_gate_wiring.rst`). fb reads 57.0 fF over both blocks and stays in `signoff/pending` too. fa reads 16.4 fF over both, since the floating source's strips in tyrafe_output were also left bare of metal1.
+Areas and total wiring are from `signoff run` on each block's configuration in the same CI run, and the net figures from `make wiring` (`doc/records/wiring.txt`), both on the capacitance-only extraction. The plan allows 30 fF on inn, 60 fF on each of gp and gn, 20 fF on each of fa and fb, and 10 fF on each tap. gp and gn miss it in tyrafe_output, because Magic reads the metal4 over each generated MIM unit as coupling to its bottom plate on out. That part lies in parallel with the Miller capacitors, and the rows above are met with it, but the miss stays in `signoff/pending` (see `doc/failures/miller_plate_coupling.rst`). fb misses it too: in tyrafe_input it is the summing mirror's gate net, and after six attempts Magic still reads 46.4 fF on it, mostly the field poly of its 32 gates to the substrate and their fringe to the drains, beside 1.2 pF of gate (see `doc/failures/mirror_gate_wiring.rst`). fb reads 57.0 fF over both blocks and stays in `signoff/pending` too. fa reads 16.4 fF over both, since the floating source's strips in tyrafe_output were also left bare of metal1. No layout joins the blocks yet, so the top level, `circuit/tyrafe.sp`, carries estimated wire loads for the runs between them (5 fF on each of gp, gn, fa and fb, 10 fF on inn, 30 fF on out) and for the pins, and the loop and noise benches place the same cell.
 
 ![tyrafe_input](doc/layout_tyrafe_input.png)
 
@@ -105,7 +105,7 @@ Run the tests (the tcltest suite, the layout from source, then `signoff run` on 
 
     make test
 
-`.ci/run` installs what it needs and runs `make test`. On a clean clone it took 6 min 32 s on 8 cores (`make test` 390 s), most of it in the whole channel's run, where the swing bench's DC sweep needs gmin stepping at nearly every point.
+`.ci/run` installs what it needs and runs `make test`. On a clean clone it took 7 min 14 s on 8 cores (`make test` 431 s), most of it in the whole channel's run, where the swing bench's DC sweep needs gmin stepping at nearly every point.
 
 ## Layout of the repository
 
