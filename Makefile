@@ -3,12 +3,13 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF ?= signoff
 
-.PHONY: test unit signoff channel pending clean crossings mismatch wiring plots layout
+.PHONY: test unit signoff channel pending clean crossings mismatch wiring plots layout model linearity
 
 # Run everything CI runs
-test: unit layout signoff pending
+test: unit layout model signoff pending
 
 comma := ,
+space := $(subst ,, )
 
 # Drawn blocks, from their Magic scripts
 LAYOUT_BLOCKS := tyrafe_input tyrafe_output tyrafe_feedback
@@ -24,6 +25,13 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1 \
 	  || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/$*.log; echo "no GDS written for $*"; exit 1; }
+
+# Verilog-A model of the channel, compiled by OpenVAF
+model: build/model/tyrafe.osdi
+
+build/model/tyrafe.osdi: model/tyrafe.va
+	@mkdir -p build/model
+	openvaf -o $@ model/tyrafe.va
 
 # Measurement helpers
 unit:
@@ -44,6 +52,14 @@ channel:
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# Datasheet from the values that the whole run leaves in its folder
+# Override DATASHEET_RUN with the run that wrote them, since the datasheet names it beside every figure.
+DATASHEET_RUN ?= the whole run signoff run signoff/tyrafe.toml in the project root
+DATASHEET_VALUES ?= build/signoff/tyrafe/spec/values.csv
+.PHONY: datasheet
+datasheet:
+	tclsh scripts/datasheet.tcl $(DATASHEET_VALUES) doc/datasheet.md.in doc/datasheet.md "$(DATASHEET_RUN)"
 
 clean:
 	rm -rf build spec
@@ -77,8 +93,18 @@ wiring: layout
 	    "$(SIGNOFF) extract signoff/$(block).toml $(block)" \
 	    "tclsh scripts/net_wiring.tcl build/extracted/$(block).spice $(subst $(comma), ,$(word 2,$(subst :, ,$(pair))))"))
 
-# Datasheet plots, from a fresh bench run (needs gnuplot), and the drawn blocks
+# The model's gain error against output level in each range at each corner, outside CI
+# The model bench characterises each corner first, and the sweep runs on the parameters it wrote.
+MODEL_CORNERS := tt ss_cold ff_hot
+linearity: model
+	tclsh scripts/record.tcl doc/records/linearity.txt linearity \
+	  "$(SIGNOFF) sim signoff/tyrafe.toml model --corner $(subst $(space),$(comma),$(MODEL_CORNERS))" \
+	  $(foreach corner,$(MODEL_CORNERS),"tclsh model/linearity.tcl build/signoff/tyrafe.sim.model/spec/model/$(corner)")
+
+# Datasheet plots and curves, from fresh bench runs (needs gnuplot), and the drawn blocks
 PYTHON_EXE ?= python3
-plots: layout
+plots: layout model
 	tclsh scripts/plot_channel.tcl
+	tclsh scripts/curves.tcl
+	tclsh scripts/model_curves.tcl
 	$(foreach block,$(LAYOUT_BLOCKS),$(PYTHON_EXE) scripts/layout_png.py build/layout/$(block).gds doc/layout_$(block).png &&) true

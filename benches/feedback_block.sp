@@ -1,4 +1,4 @@
-* tyrafe_feedback tap ratio, one range
+* tyrafe_feedback tap ratio and string resistance, one range
 .include $ROOT/benches/fixtures.sp
 .include $ROOT/circuit/tyrafe_bias.sp
 .include $ROOT/circuit/tyrafe_input.sp
@@ -44,5 +44,9 @@ let tap_ratio = (tap[last] - tap[0]) / (output[last] - output[0])
 let tap_ratio_error_pct = 100 * (tap_ratio * gain - 1)
 print tap_ratio
 print tap_ratio_error_pct
+
+* Read the string's resistance from the current that vforce delivers
+let string_kohm = 1e-3 * (output[last] - output[0]) / (i(vforce)[0] - i(vforce)[last])
+print string_kohm
 .endc
 .end

@@ -1,4 +1,4 @@
-* tyrafe_input open-loop gain into tyrafe_output
+* tyrafe_input gain, transconductance and clip currents into tyrafe_output
 .include $ROOT/benches/fixtures.sp
 .include $ROOT/circuit/tyrafe_bias.sp
 .include $ROOT/circuit/tyrafe_input.sp
@@ -22,6 +22,12 @@ xoutput vdd vss vddo vsso fa fb gp gn iabp iabn pd pdb out tyrafe_output
 lservo out inn 1e9
 cservo inn vref 1
 
+* Gate holds, open until altered
+vgp gp_hold 0 dc 0 ac 0
+rgp gp gp_hold 1e15
+vgn gn_hold 0 dc 0 ac 0
+rgn gn gn_hold 1e15
+
 .control
 set num_threads=1
 
@@ -32,5 +38,60 @@ let first_stage_gain_db = db(v(gp) / drive)
 print first_stage_gain_db
 let first_stage_gain_db = db(v(gn) / drive)
 print first_stage_gain_db
+
+* Hold gp and gn at idle
+* The stage's output current then flows into the holds: its slope is gm1, its ends the clip
+* currents, and its change with both gates moved together gives R1.
+alter vstim acmag = 0
+op
+let idle_gp = v(gp)
+let idle_gn = v(gn)
+alter vgp dc = $&idle_gp
+alter vgn dc = $&idle_gn
+alter rgp = 1m
+alter rgn = 1m
+
+* Read gm1 and R1 at 0.1 Hz
+alter vstim acmag = 1
+ac lin 1 0.1 0.1
+let gm1_us = 1e6 * abs(real((i(vgp) + i(vgn)) / (v(inp) - v(inn))))
+print gm1_us
+set gm1_value = $&gm1_us
+alter vstim acmag = 0
+alter vgp acmag = 1
+alter vgn acmag = 1
+ac lin 1 0.1 0.1
+let r1_mohm = 1e-6 / abs(real(i(vgp) + i(vgn)))
+print r1_mohm
+
+* Overdrive the pair both ways for the clip currents
+* 250 mV is well past the knee of either side, where one folded branch has emptied.
+alter vgp acmag = 0
+alter vgn acmag = 0
+op
+let stage_ua = 1e6 * (i(vgp) + i(vgn))
+set stage_idle = $&stage_ua
+alter vstim dc = 0.25
+op
+let clip_rise_ua = ($stage_idle) - 1e6 * (i(vgp) + i(vgn))
+print clip_rise_ua
+set clip_rise = $&clip_rise_ua
+alter vstim dc = -0.25
+op
+let clip_fall_ua = 1e6 * (i(vgp) + i(vgn)) - ($stage_idle)
+print clip_fall_ua
+set clip_fall = $&clip_fall_ua
+
+* Read each side where gm1 alone would reach its clip current, for the sharpness of the knee
+let knee_v = $clip_rise / $gm1_value
+alter vstim dc = $&knee_v
+op
+let knee_rise_ua = ($stage_idle) - 1e6 * (i(vgp) + i(vgn))
+print knee_rise_ua
+let knee_v = -($clip_fall) / $gm1_value
+alter vstim dc = $&knee_v
+op
+let knee_fall_ua = 1e6 * (i(vgp) + i(vgn)) - ($stage_idle)
+print knee_fall_ua
 .endc
 .end

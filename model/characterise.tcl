@@ -1,0 +1,416 @@
+#!/usr/bin/env tclsh
+# TYRAFE model characterisation
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root model measure.tcl]
+
+namespace eval characterise {
+    variable model_name tyrafe_model
+
+    # Read a file whole
+    proc slurp {path} {
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+        return $text
+    }
+
+    proc spit {path text} {
+        set channel [open $path w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+
+    # Turn a bench into a deck of this run
+    # The corner's header and the run's netlist stand in for the block schematics that the bench
+    # includes. overrides replaces whole .param lines, after adds control lines after the analysis
+    # line that matches its key, drop leaves out the lines that match one of its patterns, and
+    # model puts the Verilog-A channel in place of xdut.
+    proc deck {bench header netlist args} {
+        variable model_name
+        array set option {-overrides {} -after {} -model {} -drop {}}
+        array set option $args
+        set lines [split [slurp $bench] \n]
+        set out [list [lindex $lines 0] ".include $header"]
+        if {$option(-model) eq ""} {
+            lappend out ".include $netlist"
+        }
+        set replaced 0
+        foreach line [lrange $lines 1 end] {
+            if {[regexp {^\.include \$ROOT/circuit/tyrafe_\w+\.sp$} $line]} {
+                continue
+            }
+            set line [string map [list {$ROOT} $::root] $line]
+            set dropped 0
+            foreach pattern $option(-drop) {
+                if {[regexp $pattern $line]} {
+                    set dropped 1
+                }
+            }
+            if {$dropped} {
+                continue
+            }
+            foreach {name value} $option(-overrides) {
+                if {[regexp "^\\.param $name=" $line]} {
+                    set line ".param $name=$value"
+                }
+            }
+            if {$option(-model) ne "" && [regexp {^xdut (.*) tyrafe$} $line -> nodes]} {
+                set line "ndut $nodes $model_name"
+                incr replaced
+            }
+            lappend out $line
+            foreach {pattern extra} $option(-after) {
+                if {[regexp $pattern $line]} {
+                    lappend out {*}$extra
+                }
+            }
+        }
+        if {$option(-model) ne ""} {
+            if {$replaced != 1} {
+                error "$bench: expected one xdut instance of tyrafe, found $replaced"
+            }
+            set end [lsearch -exact $out .end]
+            set out [linsert $out $end {*}[model_card $option(-model)]]
+        }
+        return [join $out \n]
+    }
+
+    # Write the parameters as a .model card
+    proc model_card {parameters} {
+        variable model_name
+        set card [list ".model $model_name tyrafe"]
+        foreach {name value} $parameters {
+            lappend card "+ $name=$value"
+        }
+        return $card
+    }
+
+    # Start ngspice outside signoff as signoff does, with the compiled model loaded
+    proc standalone {folder} {
+        set model [file join $::root build model tyrafe.osdi]
+        if {![file isfile $model]} {
+            error "no $model; run make model first"
+        }
+        spit [file join $folder .spiceinit] "set ngbehavior=hsa\nset num_threads=1\nset numdgt=10\nosdi '$model'\n"
+        set ::env(SPICE_USERINIT_DIR) $folder
+    }
+
+    # Run one deck in the run folder and return its values
+    proc simulate {folder name text} {
+        set deck [file join $folder $name.sp]
+        set log [file join $folder $name.log]
+        set messages [file join $folder $name.stderr]
+        spit $deck $text
+        puts "simulating $name"
+
+        # Keep stderr apart, so that no message lands inside a printed number
+        if {[catch {exec stdbuf -oL ngspice -b $deck > $log 2> $messages} message]} {
+            error "ngspice failed on $name: $message (see $log)"
+        }
+        if {[catch {measure::read_values "[slurp $log]\n[slurp $messages]"} values]} {
+            error "$name: $values (see $log)"
+        }
+        return $values
+    }
+
+    # Every value of one name, in print order
+    proc values_of {values name} {
+        if {![dict exists $values $name]} {
+            error "no value of $name in the ngspice output"
+        }
+        return [dict get $values $name]
+    }
+
+    # Output stage table from the levels of the output block
+    # Each level gives out, the gates' mean, the load current, the incremental gain from the
+    # gates to out and the resistance at out. The stage's output conductance is what that
+    # resistance leaves beside the load, and its current is integrated from the middle level.
+    # The stage's own current at each gate drive is then the load current plus that current,
+    # and its slope is the gain over the resistance. Points come back in rising gate drive.
+    proc stage_table {levels gates loads gains resistances load_ohm} {
+        set count [llength $levels]
+        foreach list [list $gates $loads $gains $resistances] {
+            if {[llength $list] != $count} {
+                error "stage_table: lists of unequal length"
+            }
+        }
+        if {$count < 3 || $count % 2 == 0} {
+            error "stage_table: needs an odd number of levels, at least 3, not $count"
+        }
+        set middle [expr {$count / 2}]
+        foreach resistance $resistances {
+            if {$resistance <= 0} {
+                error "stage_table: resistance $resistance is not positive"
+            }
+        }
+
+        # Integrate the output conductance from the middle level
+        set conductances {}
+        foreach resistance $resistances {
+            lappend conductances [expr {1.0 / $resistance - 1.0 / $load_ohm}]
+        }
+        set own [lrepeat $count 0.0]
+        for {set index [expr {$middle + 1}]} {$index < $count} {incr index} {
+            set previous [expr {$index - 1}]
+            lset own $index [expr {[lindex $own $previous] + 0.5 * ([lindex $conductances $index] + [lindex $conductances $previous]) * ([lindex $levels $index] - [lindex $levels $previous])}]
+        }
+        for {set index [expr {$middle - 1}]} {$index >= 0} {incr index -1} {
+            set next [expr {$index + 1}]
+            lset own $index [expr {[lindex $own $next] - 0.5 * ([lindex $conductances $index] + [lindex $conductances $next]) * ([lindex $levels $next] - [lindex $levels $index])}]
+        }
+
+        # Drive, current and slope at each level
+        set idle [lindex $gates $middle]
+        set rows {}
+        foreach level $levels gate $gates load $loads gain $gains resistance $resistances current $own {
+            lappend rows [list [expr {$gate - $idle}] [expr {$load + $current}] [expr {$gain / $resistance}] $level $current]
+        }
+        set rows [lsort -real -index 0 $rows]
+        set previous ""
+        foreach row $rows {
+            if {$previous ne "" && [lindex $row 0] <= $previous} {
+                error "stage_table: two levels at one gate drive $previous"
+            }
+            set previous [lindex $row 0]
+        }
+        return $rows
+    }
+
+    # Knee exponent n of limit * tanh((i / limit)^n)^(1 / n) through the current at i = limit
+    proc knee_exponent {knee limit} {
+        foreach value [list $knee $limit] {
+            if {![string is double -strict $value] || $value <= 0} {
+                error "knee_exponent: $value is not a positive current"
+            }
+        }
+        if {$knee >= $limit} {
+            error "knee_exponent: current $knee at the knee is not below the clip current $limit"
+        }
+        return [expr {log(tanh(1.0)) / log(double($knee) / $limit)}]
+    }
+
+    # Model parameters from the block figures
+    proc parameters {input output feedback5 feedback20} {
+        set parameters [list]
+        lappend parameters gm1 [expr {1e-6 * [measure::value $input gm1_us]}]
+        lappend parameters r1 [expr {1e6 * [measure::value $input r1_mohm]}]
+        lappend parameters iclip_rise [expr {1e-6 * abs([measure::value $input clip_rise_ua])}]
+        lappend parameters iclip_fall [expr {1e-6 * abs([measure::value $input clip_fall_ua])}]
+        lappend parameters knee_rise [knee_exponent [measure::value $input knee_rise_ua] [measure::value $input clip_rise_ua]]
+        lappend parameters knee_fall [knee_exponent [measure::value $input knee_fall_ua] [measure::value $input clip_fall_ua]]
+
+        set miller [measure::value $output miller_f]
+        set gate [measure::value $output gate_f]
+        if {$gate < $miller} {
+            error "gate capacitance $gate below the Miller capacitance $miller"
+        }
+        lappend parameters cm $miller c1 [expr {$gate - $miller}]
+
+        set table [stage_table [values_of $output level_v] [values_of $output gate_v] \
+            [lmap load [values_of $output load_ua] {expr {1e-6 * $load}}] \
+            [values_of $output stage_gain] [values_of $output output_ohm] 1e4]
+        if {[llength $table] != 9} {
+            error "the model takes nine output levels, not [llength $table]"
+        }
+        set point 0
+        foreach row $table {
+            incr point
+            lassign $row drive current slope
+            lappend parameters x$point $drive h$point $current d$point $slope
+        }
+        set point 0
+        foreach row [lsort -real -index 3 $table] {
+            incr point
+            lappend parameters v$point [lindex $row 3] o$point [lindex $row 4]
+        }
+        lappend parameters swing_low [measure::value $output swing_low_v]
+        lappend parameters swing_high [measure::value $output swing_high_v]
+        set middle [expr {[llength [values_of $output output_pair_ua]] / 2}]
+        lappend parameters idle_pair [expr {1e-6 * [lindex [values_of $output output_pair_ua] $middle]}]
+        lappend parameters idle_core [expr {1e-6 * [lindex [values_of $output core_ua] $middle]}]
+
+        lappend parameters beta5 [measure::value $feedback5 tap_ratio]
+        lappend parameters beta20 [measure::value $feedback20 tap_ratio]
+        lappend parameters rstring [expr {1e3 * [measure::value $feedback5 string_kohm]}]
+        return $parameters
+    }
+
+    # Sine run of the model for THD
+    proc thd_deck {header card amplitude frequency} {
+        set period [expr {1.0 / $frequency}]
+        set stop [expr {6 * $period}]
+        set start [expr {2 * $period}]
+        set step [expr {$period / 400}]
+        return [join [list \
+            "* TYRAFE model THD, gain-5 range" \
+            ".include $header" \
+            ".include $::root/benches/fixtures.sp" \
+            "vsupply supply 0 {vdd}" \
+            "vstim stim bridge_mid dc 0 sin(0 $amplitude $frequency)" \
+            "vrange range_level 0 0" \
+            "vpd pd_level 0 0" \
+            "vtrack track 0 1" \
+            "xbed supply bridge_mid stim range_level pd_level track sample" \
+            "+ vdd vss vddo vsso inp vref iref range pd out tyrafe_testbed" \
+            "ndut vdd vss vddo vsso inp vref iref range pd out $characterise::model_name" \
+            {*}[model_card $card] \
+            ".control" \
+            "set num_threads=1" \
+            "tran $step $stop $start [expr {$step / 4}]" \
+            "linearize v(out)" \
+            "wrdata sine.txt v(out)" \
+            "let out_peak_v = (vecmax(v(out)) - vecmin(v(out))) / 2" \
+            "print out_peak_v" \
+            ".endc" \
+            ".end"] \n]
+    }
+
+    # Loop gain of the model, gain-5 range, from a closed-loop AC run
+    # The tap is internal, so the loop gain is rebuilt from out and inp with the tap's own lag.
+    proc loop_deck {header card} {
+        set beta [dict get $card beta5]
+        set tau [dict get $card tau_loop]
+        return [join [list \
+            "* TYRAFE model loop gain, gain-5 range" \
+            ".include $header" \
+            ".include $::root/benches/fixtures.sp" \
+            "vsupply supply 0 {vdd}" \
+            "vstim stim bridge_mid dc 0 ac 1" \
+            "vrange range_level 0 0" \
+            "vpd pd_level 0 0" \
+            "vtrack track 0 1" \
+            "xbed supply bridge_mid stim range_level pd_level track sample" \
+            "+ vdd vss vddo vsso inp vref iref range pd out tyrafe_testbed" \
+            "ndut vdd vss vddo vsso inp vref iref range pd out $characterise::model_name" \
+            {*}[model_card $card] \
+            ".control" \
+            "set num_threads=1" \
+            "ac dec 20 10 100meg" \
+            "let lag = 1 / (1 + j(2 * pi * frequency * $tau))" \
+            "let returned = $beta * lag * (v(out) - v(vref))" \
+            "let loop_gain = returned / (v(inp) - v(vref) - returned)" \
+            "let loop_db = db(loop_gain)" \
+            "let loop_phase = 180 / pi * cph(loop_gain)" \
+            "meas ac crossover_hz when loop_db=0 fall=1" \
+            "meas ac phase_at_crossover find loop_phase at=crossover_hz" \
+            "let phase_margin_deg = 180 + phase_at_crossover" \
+            "print phase_margin_deg" \
+            ".endc" \
+            ".end"] \n]
+    }
+
+    # Fit the loop's lag so that the model's phase margin is the transistors'
+    # The margin falls as the lag grows, so the lag is bisected between none and 1 us.
+    proc fit_lag {folder header card target} {
+        dict set card tau_loop 0.0
+        set margin [measure::value [simulate $folder loop_model [loop_deck $header $card]] phase_margin_deg]
+        if {$margin <= $target} {
+            puts "model margin $margin deg without lag is already at or below $target deg"
+            return $card
+        }
+        set low 0.0
+        set high 1e-6
+        for {set step 0} {$step < 24} {incr step} {
+            set tau [expr {0.5 * ($low + $high)}]
+            dict set card tau_loop $tau
+            set margin [measure::value [simulate $folder loop_model [loop_deck $header $card]] phase_margin_deg]
+            if {$margin > $target} {
+                set low $tau
+            } else {
+                set high $tau
+            }
+        }
+        dict set card tau_loop [expr {0.5 * ($low + $high)}]
+        return $card
+    }
+
+    # Step waveform of one run
+    proc step_curve {folder} {
+        set rows [measure::read_columns [file join $folder step.txt]]
+        return [list [measure::column $rows 0] [measure::column $rows 1]]
+    }
+}
+
+# Characterise at this corner, compare with the transistors and print the figures
+proc main {} {
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
+        if {![info exists ::env($name)]} {
+            error "$name is not set; run this through signoff"
+        }
+    }
+    set folder $::env(SIGNOFF_DIR)
+    set header $::env(SIGNOFF_HEADER)
+    set netlist $::env(SIGNOFF_NETLIST)
+    set benches [file join $::root benches]
+    cd $folder
+    puts "characterising at $::env(SIGNOFF_CORNER) in $folder"
+
+    # Simulate the blocks
+    set input [characterise::simulate $folder input_block \
+        [characterise::deck [file join $benches input_block.sp] $header $netlist]]
+    set output [characterise::simulate $folder output_block \
+        [characterise::deck [file join $benches output_block.sp] $header $netlist]]
+    set feedback5 [characterise::simulate $folder feedback_gain5 \
+        [characterise::deck [file join $benches feedback_block.sp] $header $netlist -overrides {gain 5}]]
+    set feedback20 [characterise::simulate $folder feedback_gain20 \
+        [characterise::deck [file join $benches feedback_block.sp] $header $netlist -overrides {gain 20}]]
+    set loop [characterise::simulate $folder loop \
+        [characterise::deck [file join $benches loop.sp] $header $netlist]]
+
+    # Write the parameters
+    set card [characterise::parameters $input $output $feedback5 $feedback20]
+    set card [characterise::fit_lag $folder $header $card [measure::value $loop phase_margin_deg]]
+    characterise::spit [file join $folder parameters.txt] [join [lmap {name value} $card {list $name $value}] \n]\n
+    foreach name {gm1 r1 iclip_rise iclip_fall knee_rise knee_fall cm c1 tau_loop beta5 beta20 rstring swing_low swing_high idle_pair} {
+        puts "parameter $name [dict get $card $name]"
+    }
+
+    # Step the transistors and the model alike
+    set save {{^tran } {{wrdata step.txt v(out)}}}
+    set transistors [characterise::simulate $folder settle_transistors \
+        [characterise::deck [file join $benches settle.sp] $header $netlist -after $save]]
+    file rename -force [file join $folder step.txt] [file join $folder step_transistors.txt]
+    set model [characterise::simulate $folder settle_model \
+        [characterise::deck [file join $benches settle.sp] $header $netlist -after $save -model $card]]
+    file rename -force [file join $folder step.txt] [file join $folder step_model.txt]
+
+    # Settling of each edge from the same helper on both records
+    set edges {rise 40e-6 79.9e-6 fall 80e-6 119.9e-6}
+    foreach source {transistors model} {
+        set rows [measure::read_columns [file join $folder step_$source.txt]]
+        set times [measure::column $rows 0]
+        set outs [measure::column $rows 1]
+        foreach {edge start end} $edges {
+            set settled($source,$edge) [measure::settling $times $outs $start $end 1e-3]
+        }
+    }
+    foreach {edge start end} $edges {
+        puts "settling $edge: transistors [format %.3f [expr {1e6 * $settled(transistors,$edge)}]] us, model [format %.3f [expr {1e6 * $settled(model,$edge)}]] us"
+    }
+    foreach {edge start end} $edges {
+        puts "settling_error_pct = [measure::error_pct $settled(model,$edge) $settled(transistors,$edge)]"
+    }
+
+    # Gain error of the model in each range
+    foreach gain {5 20} {
+        set values [characterise::simulate $folder gain$gain\_model \
+            [characterise::deck [file join $benches gain.sp] $header $netlist -overrides [list gain $gain] -model $card \
+                -drop {{xdut\.} {^let g[pn]_} {^print out_low_v}}]]
+        puts "model_gain_error_pct = [measure::value $values gain_error_pct]"
+    }
+    puts "loop crossover [measure::value $loop crossover_hz] Hz, phase margin [measure::value $loop phase_margin_deg] deg (transistors)"
+
+    # THD of the model at 1 kHz, 2 Vpp out, gain 5
+    set sine [characterise::simulate $folder thd_model [characterise::thd_deck $header $card 0.2 1e3]]
+    set rows [measure::read_columns [file join $folder sine.txt]]
+    puts "model output amplitude [measure::value $sine out_peak_v] V"
+    puts "thd_db = [measure::thd_db [measure::column $rows 0] [measure::column $rows 1] 1e3 10]"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch main message]} {
+        puts stderr "characterise: $message"
+        exit 1
+    }
+}

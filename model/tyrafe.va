@@ -1,0 +1,233 @@
+// TYRAFE channel model
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module tyrafe(vdd, vss, vddo, vsso, inp, vref, iref, range, pd, out);
+    inout vdd, vss, vddo, vsso, inp, vref, iref, range, pd, out;
+    electrical vdd, vss, vddo, vsso, inp, vref, iref, range, pd, out;
+
+    // Mean gate drive of the output pair from its idle level, and the tap from vref
+    electrical gate, tap;
+
+    // Feedback string
+    parameter real beta5 = 0.2 from (0:1);
+    parameter real beta20 = 0.05 from (0:1);
+    parameter real rstring = 200e3 from (0:inf);
+
+    // Lag of the loop beyond the two stages (string, pair and fold nodes), fitted to the loop bench
+    parameter real tau_loop = 0 from [0:inf);
+
+    // First stage
+    parameter real gm1 = 45e-6 from (0:inf);
+    parameter real r1 = 500e6 from (0:inf);
+    parameter real iclip_rise = 4e-6 from (0:inf);
+    parameter real iclip_fall = 4e-6 from (0:inf);
+
+    // Sharpness of each knee, 1 for a plain tanh
+    parameter real knee_rise = 1 from (0:inf);
+    parameter real knee_fall = 1 from (0:inf);
+
+    // Miller and gate capacitance, both gates together
+    parameter real cm = 6.6e-12 from (0:inf);
+    parameter real c1 = 0.5e-12 from [0:inf);
+
+    // Output stage current into out against gate drive, nine points with their slopes (-gm2)
+    parameter real x1 = -0.12;
+    parameter real x2 = -0.09;
+    parameter real x3 = -0.06;
+    parameter real x4 = -0.03;
+    parameter real x5 = 0.0;
+    parameter real x6 = 0.03;
+    parameter real x7 = 0.06;
+    parameter real x8 = 0.09;
+    parameter real x9 = 0.12;
+    parameter real h1 = 130e-6;
+    parameter real h2 = 100e-6;
+    parameter real h3 = 60e-6;
+    parameter real h4 = 25e-6;
+    parameter real h5 = 0.0;
+    parameter real h6 = -25e-6;
+    parameter real h7 = -60e-6;
+    parameter real h8 = -100e-6;
+    parameter real h9 = -130e-6;
+    parameter real d1 = -3e-3;
+    parameter real d2 = -2e-3;
+    parameter real d3 = -1.5e-3;
+    parameter real d4 = -1e-3;
+    parameter real d5 = -0.4e-3;
+    parameter real d6 = -1e-3;
+    parameter real d7 = -1.5e-3;
+    parameter real d8 = -2e-3;
+    parameter real d9 = -3e-3;
+
+    // Output stage current drawn back by out's own conductance, nine levels from vss
+    parameter real v1 = 0.2;
+    parameter real v2 = 0.55;
+    parameter real v3 = 0.9;
+    parameter real v4 = 1.3;
+    parameter real v5 = 1.65;
+    parameter real v6 = 2.0;
+    parameter real v7 = 2.4;
+    parameter real v8 = 2.75;
+    parameter real v9 = 3.1;
+    parameter real o1 = 0.0;
+    parameter real o2 = 0.0;
+    parameter real o3 = 0.0;
+    parameter real o4 = 0.0;
+    parameter real o5 = 0.0;
+    parameter real o6 = 0.0;
+    parameter real o7 = 0.0;
+    parameter real o8 = 0.0;
+    parameter real o9 = 0.0;
+
+    // Swing of the overdriven stage into the ADC load, from vss
+    parameter real swing_low = 0.005;
+    parameter real swing_high = 3.29;
+
+    // Reference input, a diode near 1 V at 1 uA taken as a resistor
+    parameter real riref = 1e6 from (0:inf);
+
+    // Supply currents at idle
+    parameter real idle_pair = 10e-6 from [0:inf);
+    parameter real idle_core = 13e-6 from [0:inf);
+
+    // Limits that keep overdrive bounded
+    parameter real gate_margin = 0.05 from (0:inf);
+    parameter real clamp_slope = 0.1 from (0:inf);
+    parameter real clamp_knee = 2e-3 from (0:inf);
+
+    real on, beta, vd, first, x, stage, pair_source, pair_sink;
+
+    // One cubic Hermite segment between (x0, y0) and (xe, ye) with end slopes s0 and se
+    analog function real hermite;
+        input z, x0, xe, y0, ye, s0, se;
+        real z, x0, xe, y0, ye, s0, se, h, t;
+        begin
+            h = xe - x0;
+            t = (z - x0) / h;
+            hermite = (2*t*t*t - 3*t*t + 1) * y0 + (t*t*t - 2*t*t + t) * h * s0
+                    + (3*t*t - 2*t*t*t) * ye + (t*t*t - t*t) * h * se;
+        end
+    endfunction
+
+    // Clipped current for a drive current i >= 0: limit * tanh((i / limit)^knee)^(1 / knee)
+    analog function real clip;
+        input i, limit, knee;
+        real i, limit, knee, u;
+        begin
+            u = i / limit;
+            if (u < 1e-4)
+                clip = i;
+            else
+                clip = limit * pow(tanh(pow(u, knee)), 1 / knee);
+        end
+    endfunction
+
+    // Straight line through two points
+    analog function real line;
+        input z, x0, xe, y0, ye;
+        real z, x0, xe, y0, ye;
+        begin
+            line = y0 + (ye - y0) * (z - x0) / (xe - x0);
+        end
+    endfunction
+
+    // Soft ramp that is zero below its knee
+    analog function real ramp;
+        input z, knee;
+        real z, knee;
+        begin
+            if (z / knee > 40)
+                ramp = z;
+            else
+                ramp = knee * ln(1 + exp(z / knee));
+        end
+    endfunction
+
+    analog begin
+        // Power-down and range, decoded at mid-supply as the circuit's inverters do
+        on = 0.5 * (1 - tanh((V(pd, vss) - 0.5 * V(vdd, vss)) / 0.05));
+        beta = V(range, vss) > 0.5 * V(vdd, vss) ? beta20 : beta5;
+
+        // Tap, lagging out by the loop's own delay
+        I(tap) <+ V(tap) - beta * V(out, vref) + tau_loop * ddt(V(tap));
+
+        // First stage: the pair against the tap, clipped where one folded branch empties
+        vd = V(inp, vref) - V(tap);
+        // The folded branch empties more abruptly than a tanh, so the tanh is sharpened by the knee
+        // exponent. Near zero drive the slope is gm1 and the exact form is skipped, because its
+        // derivative there is zero times infinity.
+        if (vd > 0)
+            first = clip(gm1 * vd, iclip_rise, knee_rise);
+        else
+            first = -clip(-gm1 * vd, iclip_fall, knee_fall);
+        I(gate) <+ on * first + V(gate) / r1 + c1 * ddt(V(gate));
+        I(gate, out) <+ cm * ddt(V(gate, out));
+
+        // Hold the gate drive near the table, as the rails hold the real gates
+        I(gate) <+ clamp_slope * (ramp(V(gate) - x9 - gate_margin, clamp_knee) - ramp(x1 - gate_margin - V(gate), clamp_knee));
+
+        // Output stage: current into out against gate drive
+        x = V(gate);
+        if (x < x1)
+            stage = h1 + d1 * (x - x1);
+        else if (x < x2)
+            stage = hermite(x, x1, x2, h1, h2, d1, d2);
+        else if (x < x3)
+            stage = hermite(x, x2, x3, h2, h3, d2, d3);
+        else if (x < x4)
+            stage = hermite(x, x3, x4, h3, h4, d3, d4);
+        else if (x < x5)
+            stage = hermite(x, x4, x5, h4, h5, d4, d5);
+        else if (x < x6)
+            stage = hermite(x, x5, x6, h5, h6, d5, d6);
+        else if (x < x7)
+            stage = hermite(x, x6, x7, h6, h7, d6, d7);
+        else if (x < x8)
+            stage = hermite(x, x7, x8, h7, h8, d7, d8);
+        else if (x < x9)
+            stage = hermite(x, x8, x9, h8, h9, d8, d9);
+        else
+            stage = h9 + d9 * (x - x9);
+
+        // Less the output conductance's own current at this level
+        if (V(out, vss) < v2)
+            stage = stage - line(V(out, vss), v1, v2, o1, o2);
+        else if (V(out, vss) < v3)
+            stage = stage - line(V(out, vss), v2, v3, o2, o3);
+        else if (V(out, vss) < v4)
+            stage = stage - line(V(out, vss), v3, v4, o3, o4);
+        else if (V(out, vss) < v5)
+            stage = stage - line(V(out, vss), v4, v5, o4, o5);
+        else if (V(out, vss) < v6)
+            stage = stage - line(V(out, vss), v5, v6, o5, o6);
+        else if (V(out, vss) < v7)
+            stage = stage - line(V(out, vss), v6, v7, o6, o7);
+        else if (V(out, vss) < v8)
+            stage = stage - line(V(out, vss), v7, v8, o7, o8);
+        else
+            stage = stage - line(V(out, vss), v8, v9, o8, o9);
+
+        // Split between the output devices by the class-AB law (source times sink is idle squared)
+        pair_source = 0.5 * (stage + sqrt(stage * stage + 4 * idle_pair * idle_pair));
+        pair_sink = pair_source - stage;
+        I(vddo, out) <+ on * pair_source;
+        I(out, vsso) <+ on * pair_sink;
+        I(vddo, vsso) <+ (1 - on) * 1e-15 * V(vddo, vsso);
+
+        // Swing limits at the measured headroom
+        I(out, vss) <+ clamp_slope * ramp(V(out, vss) - swing_high, clamp_knee);
+        I(vss, out) <+ clamp_slope * ramp(swing_low - V(out, vss), clamp_knee);
+
+        // Feedback string from out to vref, and the core's own supply current
+        I(out, vref) <+ V(out, vref) / rstring;
+        I(vdd, vss) <+ on * idle_core;
+
+        // Pins with no current of their own in this model, and the reference input
+        I(iref, vss) <+ V(iref, vss) / riref;
+        I(range, vss) <+ 1e-15 * V(range, vss);
+        I(pd, vss) <+ 1e-15 * V(pd, vss);
+        I(inp, vss) <+ 1e-15 * V(inp, vss);
+    end
+endmodule

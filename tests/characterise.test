@@ -1,0 +1,203 @@
+# Model characterisation helper tests
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root model characterise.tcl]
+
+proc near {value expected tolerance} {
+    return [expr {abs($value - $expected) <= $tolerance * abs($expected) + 1e-18}]
+}
+
+# A linear stage: 1 mS from gate drive to current, out's own conductance linear in level
+# With go = a + b (V - mid), the current that go draws back is a d + b d^2 / 2 for d = V - mid,
+# which the trapezoid rule integrates exactly. The stage's current at each drive is then the
+# load's plus that, and its slope is -1 mS at every level.
+set mid 1.65
+set gm2 1e-3
+set load_s 1e-4
+set go_a 1e-5
+set go_b 4e-5
+proc linear_stage {offsets} {
+    global mid gm2 load_s go_a go_b
+    set levels {}
+    set gates {}
+    set loads {}
+    set gains {}
+    set resistances {}
+    foreach offset $offsets {
+        set go [expr {$go_a + $go_b * $offset}]
+        set own [expr {$go_a * $offset + $go_b * $offset * $offset / 2.0}]
+        set drive [expr {-($load_s * $offset + $own) / $gm2}]
+        lappend levels [expr {$mid + $offset}]
+        lappend gates [expr {1.4 + $drive}]
+        lappend loads [expr {$load_s * $offset}]
+        lappend gains [expr {-$gm2 / ($load_s + $go)}]
+        lappend resistances [expr {1.0 / ($load_s + $go)}]
+    }
+    return [list $levels $gates $loads $gains $resistances]
+}
+set offsets {-1.2 -0.6 -0.2 0.0 0.3 0.7 1.1}
+
+test stage-table-slope {every level of a linear stage gives a slope of -1 mS} -body {
+    lassign [linear_stage $offsets] levels gates loads gains resistances
+    set ok 1
+    foreach row [characterise::stage_table $levels $gates $loads $gains $resistances 1e4] {
+        set ok [expr {$ok && [near [lindex $row 2] -1e-3 1e-9]}]
+    }
+    set ok
+} -result 1
+
+test stage-table-current {the stage current is the load's plus go's own, integrated from the middle} -body {
+    lassign [linear_stage $offsets] levels gates loads gains resistances
+    set ok 1
+    foreach row [characterise::stage_table $levels $gates $loads $gains $resistances 1e4] {
+        lassign $row drive current slope level own
+        set offset [expr {$level - $mid}]
+        set expected_own [expr {$go_a * $offset + $go_b * $offset * $offset / 2.0}]
+        set ok [expr {$ok && abs($own - $expected_own) < 1e-12 && [near $current [expr {-$gm2 * $drive}] 1e-9]}]
+    }
+    set ok
+} -result 1
+
+test stage-table-order {points come back in rising gate drive, the highest level first} -body {
+    lassign [linear_stage $offsets] levels gates loads gains resistances
+    set table [characterise::stage_table $levels $gates $loads $gains $resistances 1e4]
+    list [format %.2f [lindex $table 0 3]] [format %.2f [lindex $table end 3]]
+} -result {2.75 0.45}
+
+test stage-table-reversed {levels given from the top down give the same table} -body {
+    lassign [linear_stage $offsets] levels gates loads gains resistances
+    set forward [characterise::stage_table $levels $gates $loads $gains $resistances 1e4]
+    set backward [characterise::stage_table [lreverse $levels] [lreverse $gates] [lreverse $loads] \
+        [lreverse $gains] [lreverse $resistances] 1e4]
+    set ok 1
+    foreach one $forward two $backward {
+        foreach a $one b $two {
+            set ok [expr {$ok && abs($a - $b) <= 1e-12 * (abs($a) + 1e-6)}]
+        }
+    }
+    set ok
+} -result 1
+
+test stage-table-unequal {lists of unequal length fail} -body {
+    characterise::stage_table {1 2 3} {1 2 3} {1 2} {1 2 3} {1 2 3} 1e4
+} -returnCodes error -match glob -result {*unequal length*}
+
+test stage-table-even {an even number of levels, with no middle one, fails} -body {
+    characterise::stage_table {1 2} {1 2} {1 2} {1 2} {1 2} 1e4
+} -returnCodes error -match glob -result {*odd number*}
+
+test stage-table-resistance {a resistance that is not positive fails} -body {
+    characterise::stage_table {1 2 3} {1.2 1.1 1.0} {-1e-4 0 1e-4} {-9 -9 -9} {9e3 -9e3 9e3} 1e4
+} -returnCodes error -match glob -result {*not positive*}
+
+test stage-table-same-drive {two levels at one gate drive fail} -body {
+    characterise::stage_table {1 2 3} {1.2 1.2 1.0} {-1e-4 0 1e-4} {-9 -9 -9} {9e3 9e3 9e3} 1e4
+} -returnCodes error -match glob -result {*one gate drive*}
+
+# Knee exponent, known answers: the current at i = limit is limit * tanh(1)^(1/n)
+test knee-three {a knee of exponent 3 is read back as 3} -body {
+    set knee [expr {4e-6 * pow(tanh(1.0), 1.0 / 3.0)}]
+    near [characterise::knee_exponent $knee 4e-6] 3.0 1e-9
+} -result 1
+
+test knee-tanh {the plain tanh gives exponent 1} -body {
+    near [characterise::knee_exponent [expr {4e-6 * tanh(1.0)}] 4e-6] 1.0 1e-9
+} -result 1
+
+test knee-order {a sharper knee, nearer its clip current, gives the larger exponent} -body {
+    set soft [characterise::knee_exponent 3.2e-6 4e-6]
+    set sharp [characterise::knee_exponent 3.8e-6 4e-6]
+    expr {$sharp > 2 * $soft}
+} -result 1
+
+test knee-above-clip {a knee current at or above the clip current fails} -body {
+    characterise::knee_exponent 4e-6 4e-6
+} -returnCodes error -match glob -result {*not below*}
+
+test knee-garbled {a garbled current fails} -body {
+    characterise::knee_exponent 3.5u 4e-6
+} -returnCodes error -match glob -result {*not a positive current*}
+
+test knee-negative {a negative current fails} -body {
+    characterise::knee_exponent -3.5e-6 4e-6
+} -returnCodes error -match glob -result {*not a positive current*}
+
+# Decks from a bench
+set bench [file join $root tests cases characterise_bench.sp]
+
+test deck-transistors {block schematics give way to the header and netlist, other includes stay} -body {
+    set text [characterise::deck $bench /run/header.spice /run/cells.spice]
+    set lines [split $text \n]
+    list [lrange $lines 0 2] [llength [lsearch -all $lines {*circuit/tyrafe_input.sp*}]] \
+        [llength [lsearch -all $lines ".include $root/circuit/tyrafe.sp"]] \
+        [llength [lsearch -all $lines {*$ROOT*}]]
+} -result {{{* Test bench for the deck helper} {.include /run/header.spice} {.include /run/cells.spice}} 0 1 0}
+
+test deck-override {an override replaces the whole .param line} -body {
+    set text [characterise::deck $bench /h /n -overrides {gain 20}]
+    list [llength [lsearch -all [split $text \n] {.param gain=20}]] [llength [lsearch -all [split $text \n] {.param gain=5}]]
+} -result {1 0}
+
+test deck-model {the model takes xdut's nodes, and its card goes in before .end without the netlist} -body {
+    set text [characterise::deck $bench /h /n -model {gm1 4e-05 cm 6e-12}]
+    set lines [split $text \n]
+    list [lsearch -inline $lines {ndut *}] [lsearch -inline $lines {xdut *}] \
+        [lrange $lines end-4 end-1] [llength [lsearch -all $lines {*/n}]]
+} -result {{ndut vdd vss vddo vsso inp vref iref range pd out tyrafe_model} {} {{.model tyrafe_model tyrafe} {+ gm1=4e-05} {+ cm=6e-12} .end} 0}
+
+test deck-after {lines are added after the analysis that matches} -body {
+    set lines [split [characterise::deck $bench /h /n -after {{^tran } {{wrdata step.txt v(out)}}}] \n]
+    set at [lsearch $lines {tran *}]
+    lindex $lines [expr {$at + 1}]
+} -result {wrdata step.txt v(out)}
+
+test deck-drop {lines that match a drop pattern are left out} -body {
+    set lines [split [characterise::deck $bench /h /n -drop {{xdut\.}}] \n]
+    llength [lsearch -all $lines {*xdut.*}]
+} -result 0
+
+test deck-no-instance {a model run of a bench with no xdut fails} -body {
+    characterise::deck [file join $root benches input_block.sp] /h /n -model {gm1 4e-05}
+} -returnCodes error -match glob -result {*expected one xdut*}
+
+test deck-missing {a missing bench fails} -body {
+    characterise::deck [file join $root tests cases no_such_bench.sp] /h /n
+} -returnCodes error -match glob -result {*no_such_bench*}
+
+# Lag fit against a stand-in for the model's loop run
+# The stand-in's margin is 80 deg less the lag's phase at 160 kHz, so the known answer for a
+# 75 deg target is tan(5 deg) / (2 pi 160 kHz).
+namespace eval characterise {
+    rename simulate simulate_ngspice
+    proc simulate {folder name text} {
+        regexp {lag = 1 / \(1 \+ j\(2 \* pi \* frequency \* ([^)]+)\)\)} $text -> tau
+        set margin [expr {80.0 - atan(2 * acos(-1) * 160e3 * $tau) * 180 / acos(-1)}]
+        return [dict create phase_margin_deg [list $margin]]
+    }
+}
+set card {beta5 0.2 tau_loop 0}
+
+test fit-lag-known {the lag is fitted to the known answer} -body {
+    set fitted [characterise::fit_lag /tmp /h $card 75.0]
+    near [dict get $fitted tau_loop] [expr {tan(5 * acos(-1) / 180) / (2 * acos(-1) * 160e3)}] 1e-4
+} -result 1
+
+test fit-lag-order {a lower target margin needs the longer lag} -body {
+    set small [dict get [characterise::fit_lag /tmp /h $card 78.0] tau_loop]
+    set large [dict get [characterise::fit_lag /tmp /h $card 70.0] tau_loop]
+    expr {$large > 2 * $small}
+} -result 1
+
+test fit-lag-none {a model already below the target keeps no lag} -output {*already at or below*} -match glob -body {
+    dict get [characterise::fit_lag /tmp /h $card 85.0] tau_loop
+} -result 0.0
+
+namespace eval characterise {
+    rename simulate {}
+    rename simulate_ngspice simulate
+}
+
+cleanupTests
