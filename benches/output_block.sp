@@ -47,7 +47,8 @@ alter vstim dc = -0.05
 op
 let drive_ua = -1e6 * i(vforce)
 let gn_sink_v = v(gn)
-print gn_sink_v
+let drive_gate_v = (v(gp) + v(gn)) / 2
+print gn_sink_v drive_gate_v
 print drive_ua
 
 * Source at 200 mV from the supply, the pair driven 50 mV high
@@ -57,7 +58,8 @@ alter vstim dc = 0.05
 op
 let drive_ua = 1e6 * i(vforce)
 let gp_source_v = v(gp)
-print gp_source_v
+let drive_gate_v = (v(gp) + v(gn)) / 2
+print gp_source_v drive_gate_v
 print drive_ua
 
 * Swing of the open stage into the ADC load, overdriven both ways

@@ -4,10 +4,14 @@ TYRAFE design review
 The plan was reviewed against the specification and the locked limits before any circuit was drawn.
 Each finding below gives the case that failed in the plan, its severity, the fix, and the testbench
 or run that now covers it. Figures for DR-1 to DR-11 are from the schematic (junction areas and
-estimated wire loads, before any layout was drawn), and those for DR-12 from the capacitance-only
-extraction of tyrafe_input, tyrafe_output and tyrafe_feedback with tyrafe_bias as a schematic.
-"Whole run" means ``signoff run signoff/tyrafe.toml`` at the tt, ss_cold and ff_hot corners.
-"Crossings" means ``make crossings``, which runs outside CI.
+estimated wire loads, before any layout was drawn), and those for DR-12 onward from the
+capacitance-only extraction of tyrafe_input, tyrafe_output and tyrafe_feedback with tyrafe_bias as a
+schematic. DR-15 to DR-20 come from a review of the model once it was built, against the
+specification and the plan, with the same rules. Their failing cases are runs of the model as it
+then stood, each at the corner's own parameters. "Whole run" means ``signoff run
+signoff/tyrafe.toml`` at the tt, ss_cold and ff_hot corners, and for DR-12 onward the run that
+``.ci/run`` made on a clean clone of the sources of commit CIREV. "Crossings" means
+``make crossings``, which runs outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -103,8 +107,8 @@ extraction of tyrafe_input, tyrafe_output and tyrafe_feedback with tyrafe_bias a
      - settle prints the overshoot and the largest error in the last microsecond before the final
        exit from the band. The margin of 76.7 to 79.5 deg keeps every corner clear of ringing. The
        model takes its poles and zero from the loop bench once it exists.
-     - settle bench, whole run: no overshoot at any corner. The model row stands in
-       ``signoff/pending``.
+     - settle bench, whole run: no overshoot at any corner. Model bench, whole run: the model
+       agrees within 2.3% to 6.8% over every corner and edge.
    * - DR-12
      - The Miller capacitors were single 39 x 39 um cap_mim_m3_1 devices, but the kit's Magic
        generator clamps w and l at 30 um and only warns. The drawn capacitors would come out near
@@ -121,18 +125,68 @@ extraction of tyrafe_input, tyrafe_output and tyrafe_feedback with tyrafe_bias a
      - A model that clips the first stage at the tail current, takes its output pole at idle and
        types in Cm settles about 12% early at tt and 22% early at ss_cold.
      - serious
-     - The characterisation will measure the clip current of tyrafe_input with gp and gn held at
-       idle, take Cm from an AC run of tyrafe_output at each corner, and model the output stage as
-       gm2(Vout) into the ADC load. The block benches that it will reuse exist
-       (``benches/input_block.sp``, ``benches/output_block.sp``, ``benches/feedback_block.sp``).
-     - Open. The Verilog-A model does not exist yet, so no run covers this finding. The row
-       model_agreement stands in ``signoff/pending``.
+     - The model bench measures the clip current of tyrafe_input with gp and gn held at idle and
+       250 mV of drive, takes Cm and the gate capacitance from an AC run of tyrafe_output at each
+       corner, and models the output stage by its current against gate drive at nine output levels
+       into the ADC load, so the output pole follows the output current. The tables are scalar
+       parameters with a written-out cubic Hermite interpolation. settling_error_pct is printed as
+       a magnitude for each edge. Two further terms were needed (see
+       ``doc/failures/model_settling.rst``).
+     - Model bench, whole run: settling error 2.3% to 6.8% over tt, ss_cold and ff_hot, rising and
+       falling, the worst the falling edge at ff_hot.
    * - DR-14
      - A circuit slip that the characterisation sees moves the model and the transistors together,
        so settling_error_pct stays small, and no planted fault could show a model figure moving.
      - serious
-     - The model bench will also print the model's two-point gain error in each range, held by a
-       project row to the specification's 1%, and the second circuit fault will be a slip in the
-       feedback taps.
-     - Open. Neither the model nor its row exists yet. The fault stands in ``signoff/pending`` as
-       fault_model_circuit.
+     - The model bench also prints the model's two-point gain error in each range, held by the
+       project row model_gain_error to the specification's 1%. The second circuit fault,
+       ``tests/faults/gain5_tap_slip.patch``, puts the gain-5 tap's via one bar over in the layout
+       and the schematic alike.
+     - faults check of the whole run: the slip is caught by model_gain_error, which reads +12.0% to
+       +15.1% while the settling error stays within 2.6%. Without it, model_gain_error reads
+       -0.035% to -0.0005%.
+   * - DR-15
+     - Reviewing the model's change: the gate drive was clamped 50 mV past the last level of the
+       output table, so the model's stage delivered at most about 0.3 mA against 4.6 to 7.5 mA on
+       the transistors. At the ADC's sampling edge the model's OUT was still 14.5 mV off at tt, and
+       the whole channel on the model read the gain-20 range 1.05% to 2.02% low (channel bench
+       with the model in place of the transistors).
+     - blocking
+     - The output block's drive runs, with out 200 mV from each rail, now give the table its two
+       end points, where the gates reach their rails, and the gate drive stops there. A project
+       row, model_function, holds the channel bench run on the model to the specification's 1%.
+     - Model bench, whole run: model_function reads within 0.02% in both ranges at every corner.
+   * - DR-16
+     - The same clamp made overload recovery 23% to 26% faster than on the transistors, after 0.6 V
+       of input at gain 5 is released.
+     - serious
+     - Fixed with DR-15, since the gate drive now reaches the measured excursion of the gates.
+     - No row. The gate range is the drive runs' own.
+   * - DR-17
+     - The swing limits were fixed voltages above vss at the corner's supply, and the stage sourced
+       from vddo at any voltage, so the tt parameters run at 3.0 V put OUT at 3.25 V.
+     - serious
+     - The limits are headroom to vddo and vsso, and each output device runs out of current within
+       an edge of that headroom, a seventh of the way to the table's end level.
+     - Overdriven model at 3.0, 3.3 and 3.6 V on the ss_cold parameters: OUT stays within 5 mV of
+       the supply and 1 mV of ground, against 2.993 V at 3.0 V on the transistors.
+   * - DR-18
+     - The model holds its gates at idle while PD is high, whereas the transistors hold gp at vdd
+       and gn at vss and restart their bias, so the model wakes in 17.8 us against 23.6 us at tt.
+     - serious
+     - Not modelled. The datasheet says that the model has no start-up transient and gives the
+       wake-up time and the conversions to discard from the transistors.
+     - The wake-up bench on the transistors (``make plots``, ``doc/records/curves.txt``).
+   * - DR-19
+     - The lag fit returned a lag with no error when the transistors' margin lay outside what a lag
+       can reach, for example the -180 deg that the loop bench prints for positive feedback.
+     - minor
+     - The fit stops the bench when the target lies outside the model's margins with no lag and
+       with 1 us of lag, and when the fitted margin misses the target by more than 0.1 deg.
+     - ``tests/characterise.test`` (fit-lag-above, fit-lag-positive-feedback).
+   * - DR-20
+     - The model was characterised with the ADC's 10 kohm to mid-supply. Without that load its 1 V
+       step is 11% slow rising and 19% falling, though its small-signal loop still agrees.
+     - minor
+     - The datasheet says that the model holds for the product's ADC load.
+     - None beyond that statement.

@@ -191,7 +191,7 @@ namespace eval characterise {
     }
 
     # Model parameters from the block figures
-    proc parameters {input output feedback5 feedback20} {
+    proc parameters {input output feedback5 feedback20 vdd} {
         set parameters [list]
         lappend parameters gm1 [expr {1e-6 * [measure::value $input gm1_us]}]
         lappend parameters r1 [expr {1e6 * [measure::value $input r1_mohm]}]
@@ -224,8 +224,30 @@ namespace eval characterise {
             incr point
             lappend parameters v$point [lindex $row 3] o$point [lindex $row 4]
         }
-        lappend parameters swing_low [measure::value $output swing_low_v]
-        lappend parameters swing_high [measure::value $output swing_high_v]
+
+        # End the table where the gates reach their rails, from the drive runs at the end levels
+        # The drive runs sink first, then source, with out 200 mV from each rail.
+        lassign [values_of $output drive_gate_v] sink_gate source_gate
+        lassign [values_of $output drive_ua] sink_ua source_ua
+        set idle_gate [lindex [values_of $output gate_v] [expr {[llength [values_of $output gate_v]] / 2}]]
+        set low_row [lindex [lsort -real -index 3 $table] 0]
+        set high_row [lindex [lsort -real -index 3 $table] end]
+        lappend parameters x_source [expr {$source_gate - $idle_gate}]
+        lappend parameters h_source [expr {1e-6 * $source_ua + [lindex $high_row 4]}]
+        lappend parameters x_sink [expr {$sink_gate - $idle_gate}]
+        lappend parameters h_sink [expr {-1e-6 * $sink_ua + [lindex $low_row 4]}]
+        if {[dict get $parameters x_source] >= [lindex $table 0 0] || [dict get $parameters x_sink] <= [lindex $table end 0]} {
+            error "the drive runs' gate drives do not lie beyond the table"
+        }
+
+        # Headroom at each rail, and the edge over which the stage runs out of current
+        # The edge is a seventh of the way from the headroom to the table's end level, so that
+        # the stage keeps all but 0.1% of its current at the levels that the table measured.
+        set headroom_low [measure::value $output swing_low_v]
+        set headroom_high [expr {$vdd - [measure::value $output swing_high_v]}]
+        lappend parameters headroom_low $headroom_low headroom_high $headroom_high
+        lappend parameters swing_edge_low [expr {([lindex $low_row 3] - $headroom_low) / 7.0}]
+        lappend parameters swing_edge_high [expr {($vdd - [lindex $high_row 3] - $headroom_high) / 7.0}]
         set middle [expr {[llength [values_of $output output_pair_ua]] / 2}]
         lappend parameters idle_pair [expr {1e-6 * [lindex [values_of $output output_pair_ua] $middle]}]
         lappend parameters idle_core [expr {1e-6 * [lindex [values_of $output core_ua] $middle]}]
@@ -301,16 +323,18 @@ namespace eval characterise {
     }
 
     # Fit the loop's lag so that the model's phase margin is the transistors'
-    # The margin falls as the lag grows, so the lag is bisected between none and 1 us.
+    # The margin falls as the lag grows, so the lag is bisected between none and 1 us. A target
+    # outside the margins of those two ends cannot be met by a lag, and stops the bench.
     proc fit_lag {folder header card target} {
-        dict set card tau_loop 0.0
-        set margin [measure::value [simulate $folder loop_model [loop_deck $header $card]] phase_margin_deg]
-        if {$margin <= $target} {
-            puts "model margin $margin deg without lag is already at or below $target deg"
-            return $card
-        }
         set low 0.0
         set high 1e-6
+        foreach tau [list $low $high] {
+            dict set card tau_loop $tau
+            set end_margin($tau) [measure::value [simulate $folder loop_model [loop_deck $header $card]] phase_margin_deg]
+        }
+        if {$target > $end_margin($low) || $target < $end_margin($high)} {
+            error "fit_lag: the transistors' margin of $target deg lies outside the model's $end_margin($high) to $end_margin($low) deg"
+        }
         for {set step 0} {$step < 24} {incr step} {
             set tau [expr {0.5 * ($low + $high)}]
             dict set card tau_loop $tau
@@ -322,6 +346,10 @@ namespace eval characterise {
             }
         }
         dict set card tau_loop [expr {0.5 * ($low + $high)}]
+        set margin [measure::value [simulate $folder loop_model [loop_deck $header $card]] phase_margin_deg]
+        if {abs($margin - $target) > 0.1} {
+            error "fit_lag: the fitted lag leaves the model at $margin deg against $target deg"
+        }
         return $card
     }
 
@@ -334,7 +362,7 @@ namespace eval characterise {
 
 # Characterise at this corner, compare with the transistors and print the figures
 proc main {} {
-    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD} {
         if {![info exists ::env($name)]} {
             error "$name is not set; run this through signoff"
         }
@@ -359,10 +387,10 @@ proc main {} {
         [characterise::deck [file join $benches loop.sp] $header $netlist]]
 
     # Write the parameters
-    set card [characterise::parameters $input $output $feedback5 $feedback20]
+    set card [characterise::parameters $input $output $feedback5 $feedback20 $::env(SIGNOFF_VDD)]
     set card [characterise::fit_lag $folder $header $card [measure::value $loop phase_margin_deg]]
     characterise::spit [file join $folder parameters.txt] [join [lmap {name value} $card {list $name $value}] \n]\n
-    foreach name {gm1 r1 iclip_rise iclip_fall knee_rise knee_fall cm c1 tau_loop beta5 beta20 rstring swing_low swing_high idle_pair} {
+    foreach name {gm1 r1 iclip_rise iclip_fall knee_rise knee_fall cm c1 tau_loop beta5 beta20 rstring x_source h_source x_sink h_sink headroom_low headroom_high swing_edge_low swing_edge_high idle_pair} {
         puts "parameter $name [dict get $card $name]"
     }
 
@@ -400,6 +428,13 @@ proc main {} {
         puts "model_gain_error_pct = [measure::value $values gain_error_pct]"
     }
     puts "loop crossover [measure::value $loop crossover_hz] Hz, phase margin [measure::value $loop phase_margin_deg] deg (transistors)"
+
+    # Whole channel on the model through the clocked ADC, each range
+    set channel [characterise::simulate $folder channel_model \
+        [characterise::deck [file join $benches channel.sp] $header $netlist -model $card]]
+    foreach error [characterise::values_of $channel function_error_pct] {
+        puts "model_function_error_pct = $error"
+    }
 
     # THD of the model at 1 kHz, 2 Vpp out, gain 5
     set sine [characterise::simulate $folder thd_model [characterise::thd_deck $header $card 0.2 1e3]]

@@ -61,6 +61,12 @@ module tyrafe(vdd, vss, vddo, vsso, inp, vref, iref, range, pd, out);
     parameter real d8 = -2e-3;
     parameter real d9 = -3e-3;
 
+    // Ends of the table, gates at their rails with out 200 mV from a rail: the most the stage delivers
+    parameter real x_source = -1.0;
+    parameter real h_source = 4e-3;
+    parameter real x_sink = 1.0;
+    parameter real h_sink = -4e-3;
+
     // Output stage current drawn back by out's own conductance, nine levels from vss
     parameter real v1 = 0.2;
     parameter real v2 = 0.55;
@@ -81,9 +87,12 @@ module tyrafe(vdd, vss, vddo, vsso, inp, vref, iref, range, pd, out);
     parameter real o8 = 0.0;
     parameter real o9 = 0.0;
 
-    // Swing of the overdriven stage into the ADC load, from vss
-    parameter real swing_low = 0.005;
-    parameter real swing_high = 3.29;
+    // Headroom of the overdriven stage into the ADC load, from vsso and vddo, and the width of
+    // the edge over which each output device runs out of current there
+    parameter real headroom_low = 0.005 from [0:inf);
+    parameter real headroom_high = 0.01 from [0:inf);
+    parameter real swing_edge_low = 0.025 from (0:inf);
+    parameter real swing_edge_high = 0.025 from (0:inf);
 
     // Reference input, a diode near 1 V at 1 uA taken as a resistor
     parameter real riref = 1e6 from (0:inf);
@@ -92,12 +101,11 @@ module tyrafe(vdd, vss, vddo, vsso, inp, vref, iref, range, pd, out);
     parameter real idle_pair = 10e-6 from [0:inf);
     parameter real idle_core = 13e-6 from [0:inf);
 
-    // Limits that keep overdrive bounded
-    parameter real gate_margin = 0.05 from (0:inf);
+    // Clamp that stops the gate drive at the table's ends, as the rails stop the real gates
     parameter real clamp_slope = 0.1 from (0:inf);
     parameter real clamp_knee = 2e-3 from (0:inf);
 
-    real on, beta, vd, first, x, stage, pair_source, pair_sink;
+    real on, beta, vd, first, x, stage, pair_source, pair_sink, source_room, sink_room;
 
     // One cubic Hermite segment between (x0, y0) and (xe, ye) with end slopes s0 and se
     analog function real hermite;
@@ -165,13 +173,16 @@ module tyrafe(vdd, vss, vddo, vsso, inp, vref, iref, range, pd, out);
         I(gate) <+ on * first + V(gate) / r1 + c1 * ddt(V(gate));
         I(gate, out) <+ cm * ddt(V(gate, out));
 
-        // Hold the gate drive near the table, as the rails hold the real gates
-        I(gate) <+ clamp_slope * (ramp(V(gate) - x9 - gate_margin, clamp_knee) - ramp(x1 - gate_margin - V(gate), clamp_knee));
+        // Stop the gate drive at the ends of the table
+        I(gate) <+ clamp_slope * (ramp(V(gate) - x_sink, clamp_knee) - ramp(x_source - V(gate), clamp_knee));
 
         // Output stage: current into out against gate drive
         x = V(gate);
-        if (x < x1)
-            stage = h1 + d1 * (x - x1);
+        // Between the last level and the end the slope falls to zero, where the gates reach the rail
+        if (x < x_source)
+            stage = h_source;
+        else if (x < x1)
+            stage = hermite(x, x_source, x1, h_source, h1, 0, d1);
         else if (x < x2)
             stage = hermite(x, x1, x2, h1, h2, d1, d2);
         else if (x < x3)
@@ -188,8 +199,10 @@ module tyrafe(vdd, vss, vddo, vsso, inp, vref, iref, range, pd, out);
             stage = hermite(x, x7, x8, h7, h8, d7, d8);
         else if (x < x9)
             stage = hermite(x, x8, x9, h8, h9, d8, d9);
+        else if (x < x_sink)
+            stage = hermite(x, x9, x_sink, h9, h_sink, d9, 0);
         else
-            stage = h9 + d9 * (x - x9);
+            stage = h_sink;
 
         // Less the output conductance's own current at this level
         if (V(out, vss) < v2)
@@ -212,13 +225,13 @@ module tyrafe(vdd, vss, vddo, vsso, inp, vref, iref, range, pd, out);
         // Split between the output devices by the class-AB law (source times sink is idle squared)
         pair_source = 0.5 * (stage + sqrt(stage * stage + 4 * idle_pair * idle_pair));
         pair_sink = pair_source - stage;
-        I(vddo, out) <+ on * pair_source;
-        I(out, vsso) <+ on * pair_sink;
-        I(vddo, vsso) <+ (1 - on) * 1e-15 * V(vddo, vsso);
 
-        // Swing limits at the measured headroom
-        I(out, vss) <+ clamp_slope * ramp(V(out, vss) - swing_high, clamp_knee);
-        I(vss, out) <+ clamp_slope * ramp(swing_low - V(out, vss), clamp_knee);
+        // Let each device run out of current within its edge of the measured headroom
+        source_room = ramp(V(vddo, out) - headroom_high, clamp_knee);
+        sink_room = ramp(V(out, vsso) - headroom_low, clamp_knee);
+        I(vddo, out) <+ on * pair_source * (1 - exp(-source_room / swing_edge_high));
+        I(out, vsso) <+ on * pair_sink * (1 - exp(-sink_room / swing_edge_low));
+        I(vddo, vsso) <+ (1 - on) * 1e-15 * V(vddo, vsso);
 
         // Feedback string from out to vref, and the core's own supply current
         I(out, vref) <+ V(out, vref) / rstring;

@@ -10,6 +10,7 @@ namespace eval datasheet {
     variable model_sources {
         model_agreement "model against transistors"
         model_gain_error model
+        model_function model
         thd model
     }
     variable longest_parameter 80

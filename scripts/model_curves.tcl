@@ -96,6 +96,11 @@ foreach peak_to_peak {0.25 0.5 1.0 1.5 2.0 2.5 3.0} {
     lappend lines [format "%.2f Vpp: THD %.1f dB" $peak_to_peak $thd]
 }
 close $channel
+
+# Wake the model from PD on the transistors' wake-up bench
+set wake [characterise::simulate $work wake_model \
+    [characterise::deck [file join $root benches curve_wake.sp] [file join $folder header.spice] {} -model $card]]
+lappend lines [format "Wake-up from PD, gain 20, 50 mV input: %.2f us on the model (curve_wake bench)" [measure::value $wake wake_us]]
 cd $root
 gnuplot curve_thd "set terminal pngcairo size 640,400 font ',10' noenhanced
 set output 'doc/curve_thd.png'

@@ -191,9 +191,13 @@ test fit-lag-order {a lower target margin needs the longer lag} -body {
     expr {$large > 2 * $small}
 } -result 1
 
-test fit-lag-none {a model already below the target keeps no lag} -output {*already at or below*} -match glob -body {
-    dict get [characterise::fit_lag /tmp /h $card 85.0] tau_loop
-} -result 0.0
+test fit-lag-above {a target above the model's margin without lag fails} -body {
+    characterise::fit_lag /tmp /h $card 85.0
+} -returnCodes error -match glob -result {*outside the model's*}
+
+test fit-lag-positive-feedback {the -180 deg that the loop bench gives positive feedback fails} -body {
+    characterise::fit_lag /tmp /h $card -180.0
+} -returnCodes error -match glob -result {*outside the model's*}
 
 namespace eval characterise {
     rename simulate {}
