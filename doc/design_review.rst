@@ -10,7 +10,7 @@ schematic. DR-15 to DR-20 come from a review of the model once it was built, aga
 specification and the plan, with the same rules. Their failing cases are runs of the model as it
 then stood, each at the corner's own parameters. "Whole run" means ``signoff run
 signoff/tyrafe.toml`` at the tt, ss_cold and ff_hot corners, and for DR-12 onward the run that
-``.ci/run`` made on a clean clone of the sources of commit CIREV. "Crossings" means
+``.ci/run`` made on a clean clone of the sources of commit 2011ad7. "Crossings" means
 ``make crossings``, which runs outside CI.
 
 .. list-table::
@@ -142,8 +142,8 @@ signoff/tyrafe.toml`` at the tt, ss_cold and ff_hot corners, and for DR-12 onwar
        project row model_gain_error to the specification's 1%. The second circuit fault,
        ``tests/faults/gain5_tap_slip.patch``, puts the gain-5 tap's via one bar over in the layout
        and the schematic alike.
-     - faults check of the whole run: the slip is caught by model_gain_error, which reads +12.0% to
-       +15.1% while the settling error stays within 2.6%. Without it, model_gain_error reads
+     - faults check of the whole run: the slip is caught by model_gain_error, which reads +12.2% to
+       +15.2% while the settling error stays within 2.6%. Without it, model_gain_error reads
        -0.035% to -0.0005%.
    * - DR-15
      - Reviewing the model's change: the gate drive was clamped 50 mV past the last level of the

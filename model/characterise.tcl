@@ -258,34 +258,41 @@ namespace eval characterise {
         return $parameters
     }
 
+    # A deck of the model alone in the bench fixtures, with its own stimulus and control lines
+    proc model_deck {title header card stimulus range control} {
+        variable model_name
+        return [join [list \
+            "* $title" \
+            ".include $header" \
+            ".include $::root/benches/fixtures.sp" \
+            "vsupply supply 0 {vdd}" \
+            "vstim stim bridge_mid $stimulus" \
+            "vrange range_level 0 $range" \
+            "vpd pd_level 0 0" \
+            "vtrack track 0 1" \
+            "xbed supply bridge_mid stim range_level pd_level track sample" \
+            "+ vdd vss vddo vsso inp vref iref range pd out tyrafe_testbed" \
+            "ndut vdd vss vddo vsso inp vref iref range pd out $model_name" \
+            {*}[model_card $card] \
+            ".control" \
+            "set num_threads=1" \
+            {*}$control \
+            ".endc" \
+            ".end"] \n]
+    }
+
     # Sine run of the model for THD
     proc thd_deck {header card amplitude frequency} {
         set period [expr {1.0 / $frequency}]
         set stop [expr {6 * $period}]
         set start [expr {2 * $period}]
         set step [expr {$period / 400}]
-        return [join [list \
-            "* TYRAFE model THD, gain-5 range" \
-            ".include $header" \
-            ".include $::root/benches/fixtures.sp" \
-            "vsupply supply 0 {vdd}" \
-            "vstim stim bridge_mid dc 0 sin(0 $amplitude $frequency)" \
-            "vrange range_level 0 0" \
-            "vpd pd_level 0 0" \
-            "vtrack track 0 1" \
-            "xbed supply bridge_mid stim range_level pd_level track sample" \
-            "+ vdd vss vddo vsso inp vref iref range pd out tyrafe_testbed" \
-            "ndut vdd vss vddo vsso inp vref iref range pd out $characterise::model_name" \
-            {*}[model_card $card] \
-            ".control" \
-            "set num_threads=1" \
+        return [model_deck "TYRAFE model THD, gain-5 range" $header $card "dc 0 sin(0 $amplitude $frequency)" 0 [list \
             "tran $step $stop $start [expr {$step / 4}]" \
             "linearize v(out)" \
             "wrdata sine.txt v(out)" \
             "let out_peak_v = (vecmax(v(out)) - vecmin(v(out))) / 2" \
-            "print out_peak_v" \
-            ".endc" \
-            ".end"] \n]
+            "print out_peak_v"]]
     }
 
     # Loop gain of the model, gain-5 range, from a closed-loop AC run
@@ -293,21 +300,7 @@ namespace eval characterise {
     proc loop_deck {header card} {
         set beta [dict get $card beta5]
         set tau [dict get $card tau_loop]
-        return [join [list \
-            "* TYRAFE model loop gain, gain-5 range" \
-            ".include $header" \
-            ".include $::root/benches/fixtures.sp" \
-            "vsupply supply 0 {vdd}" \
-            "vstim stim bridge_mid dc 0 ac 1" \
-            "vrange range_level 0 0" \
-            "vpd pd_level 0 0" \
-            "vtrack track 0 1" \
-            "xbed supply bridge_mid stim range_level pd_level track sample" \
-            "+ vdd vss vddo vsso inp vref iref range pd out tyrafe_testbed" \
-            "ndut vdd vss vddo vsso inp vref iref range pd out $characterise::model_name" \
-            {*}[model_card $card] \
-            ".control" \
-            "set num_threads=1" \
+        return [model_deck "TYRAFE model loop gain, gain-5 range" $header $card "dc 0 ac 1" 0 [list \
             "ac dec 20 10 100meg" \
             "let lag = 1 / (1 + j(2 * pi * frequency * $tau))" \
             "let returned = $beta * lag * (v(out) - v(vref))" \
@@ -317,9 +310,7 @@ namespace eval characterise {
             "meas ac crossover_hz when loop_db=0 fall=1" \
             "meas ac phase_at_crossover find loop_phase at=crossover_hz" \
             "let phase_margin_deg = 180 + phase_at_crossover" \
-            "print phase_margin_deg" \
-            ".endc" \
-            ".end"] \n]
+            "print phase_margin_deg"]]
     }
 
     # Fit the loop's lag so that the model's phase margin is the transistors'

@@ -35,21 +35,7 @@ proc linearity {folder} {
 
     # Sweep the input so that out runs 50 mV inside each rail
     foreach gain {5 20} range {0 1} {
-        set text [join [list \
-            "* TYRAFE model linearity, gain $gain" \
-            ".include $header" \
-            ".include $::root/benches/fixtures.sp" \
-            "vsupply supply 0 {vdd}" \
-            "vstim stim bridge_mid dc 0" \
-            "vrange range_level 0 $range" \
-            "vpd pd_level 0 0" \
-            "vtrack track 0 1" \
-            "xbed supply bridge_mid stim range_level pd_level track sample" \
-            "+ vdd vss vddo vsso inp vref iref range pd out tyrafe_testbed" \
-            "ndut vdd vss vddo vsso inp vref iref range pd out $characterise::model_name" \
-            {*}[characterise::model_card $card] \
-            ".control" \
-            "set num_threads=1" \
+        set text [characterise::model_deck "TYRAFE model linearity, gain $gain" $header $card "dc 0" $range [list \
             "op" \
             "let span = (v(supply) / 2 - 0.05) / $gain" \
             "let step = span / 200" \
@@ -58,9 +44,7 @@ proc linearity {folder} {
             "let output = v(out)" \
             "wrdata sweep_gain$gain.txt input output" \
             "let sweep_points = length(output)" \
-            "print sweep_points" \
-            ".endc" \
-            ".end"] \n]
+            "print sweep_points"]]
         characterise::simulate $work linearity_gain$gain $text
         set rows [measure::read_columns [file join $work sweep_gain$gain.txt]]
         set inputs [lreverse [measure::column $rows 1]]

@@ -30,7 +30,7 @@ PD high powers the channel down. Every mirror gate is pulled to its off rail, gp
 
 ## Results
 
-Every figure below is from the whole run `signoff run signoff/tyrafe.toml` that `.ci/run` made on a clean clone of the sources of commit e9c9a94, at the tt, ss_cold and ff_hot corners of the limits file. In that run tyrafe_input, tyrafe_output and tyrafe_feedback are simulated from the capacitance-only extraction of their drawn layout and tyrafe_bias from its schematic, with estimated wire loads on the runs between the blocks (see Layout), so every source reads "extracted core, bias schematic". The worst corner is named.
+Every figure below is from the whole run `signoff run signoff/tyrafe.toml` that `.ci/run` made on a clean clone of the sources of commit 2011ad7, which ended in SIGNOFF PASS, at the tt, ss_cold and ff_hot corners of the limits file. In that run tyrafe_input, tyrafe_output and tyrafe_feedback are simulated from the capacitance-only extraction of their drawn layout and tyrafe_bias from its schematic, with estimated wire loads on the runs between the blocks (see Layout), so every transistor figure reads "extracted core, bias schematic". The model rows run the Verilog-A model on parameters that the model bench characterised from the same netlists at the same corner. The worst corner is named.
 
 | Row | Limit | Worst value | Where | Source |
 |---|---|---|---|---|
@@ -46,8 +46,10 @@ Every figure below is from the whole run `signoff run signoff/tyrafe.toml` that 
 | Whole channel through the clocked ADC, typical | within 1% | 0.007% | tt | extracted core, bias schematic |
 | Whole channel through the clocked ADC, every corner | within 1% | -0.014% | ff_hot | extracted core, bias schematic |
 | Input noise, 1 Hz to 10 kHz, gain 20 (stretch) | at most 25 uV rms | 16.8 uV rms | ff_hot | extracted core, bias schematic, .noise |
-| Model against transistors, 0.1% settling time | within 10% | not measured | | the model is not built yet |
-| THD at 1 kHz, 2 Vpp, gain 5 (stretch) | at most -60 dB | not measured | | the model is not built yet |
+| Model against transistors, 0.1% settling time of the 1 V step | within 10% | 6.8% | ff_hot, falling | model against extracted core, bias schematic |
+| Model's gain error, two-point slope, each range (project row) | within 1% | -0.035% | ff_hot, gain 20 | model |
+| Whole channel on the model through the clocked ADC (project row) | within 1% | -0.016% | -0.016%WHERE | model |
+| THD at 1 kHz, 2 Vpp, gain 5 (stretch) | at most -60 dB | -68.6 dB | ff_hot | model |
 
 ![Channel at tt: power-up with PD high, PD release, two bridge levels at gain 5, RANGE rise, two levels at gain 20](doc/channel_tt.png)
 
@@ -66,6 +68,41 @@ Each drawn block also has its own configuration, whose row is judged on that blo
 `make mismatch` runs gain (both ranges), quiescent and loop over 30 fixed-seed samples at tt and writes each figure's range and sigma to `doc/records/mismatch.txt`. `make crossings` runs the short benches and the three block benches at the four crossings of the locked corners (slow and cold with low passives, fast and hot with high passives, and each with the other supply) and writes `doc/records/crossings.txt`. Both run outside CI on the extracted core, and both records are committed with every miss in them. In the crossings record all 32 runs pass; the tightest figures there are 75.9 deg of phase margin at ss_cold with low passives, 6.97 us of settling and 72.0 dB of first-stage gain at ff_hot with high passives. In the mismatch record gain_error spans -0.087% to 0.182% (sigma 0.062%), the output-stage idle current 9.25 to 11.48 uA (sigma 0.57 uA) and the phase margin 78.5 to 79.6 deg (sigma 0.29 deg).
 
 `signoff/pending` lists everything that is not met or not built yet, and CI prints it.
+
+## Model
+
+`model/tyrafe.va` is a Verilog-A model of the whole channel, with the circuit's pins, which `make model` compiles with OpenVAF into `build/model/tyrafe.osdi`. The sign-off configuration loads it into every ngspice run. Its equations follow the circuit:
+
+| Part | Equation | Parameters, from |
+|---|---|---|
+| First stage | i = Iclip tanh((gm1 vd / Iclip)^n)^(1/n), into R1, the gate capacitance C1 and the Miller capacitance Cm | gm1, R1 and the clip currents with gp and gn held at idle, n from the current at gm1 vd = Iclip, each side (input_block) |
+| Output stage | current against the mean gate drive, a cubic Hermite table of nine output levels and the two drive limits, less the output conductance's own current | the transfer at nine levels into the ADC load, Cm and C1 from a 100 kHz run with the gates driven, the drive runs 200 mV from each rail, the headroom into the ADC load (output_block) |
+| Feedback | the tap ratio of each range, the string resistance, one lag of the loop | tap ratios and string (feedback_block), the lag fitted so that the model's gain-5 phase margin is the transistors' (loop) |
+| Supplies | idle currents, the output current split between vddo and vsso by the class-AB law | output_block at idle |
+
+The model bench, `model/characterise.tcl`, is a command bench that lists the four blocks. At each corner it runs the block benches and the loop bench on the netlist that signoff hands it (the extracted core and the bias schematic), writes `parameters.txt` into its run folder, and then runs the settle bench on the transistors and on the model and the gain and channel benches and a 1 kHz sine on the model. It prints settling_error_pct for each edge, model_gain_error_pct and model_function_error_pct for each range and thd_db. The rows model_gain_error and model_function are the project's own. They hold the model to the specification's 1%, so that a circuit slip that the characterisation carries into the model shows in a figure of the model.
+
+These parameters are from the whole run of the same CI run:
+
+| Parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| gm1 | 45.7 uS | 56.0 uS | 37.4 uS |
+| R1 | 547 Mohm | 1015 Mohm | 128 Mohm |
+| Iclip, rising and falling | 3.98, 4.06 uA | 4.09, 4.28 uA | 3.88, 3.91 uA |
+| Knee exponent n, rising and falling | 2.74, 2.49 | 2.63, 2.23 | 2.78, 2.59 |
+| Cm, C1 | 6.66, 0.52 pF | 7.43, 0.51 pF | 5.93, 0.54 pF |
+| Loop lag | 65.0 ns | 65.6 ns | 64.8 ns |
+| Tap ratio, gain 5 and gain 20 | 0.2000, 0.0500 | 0.2000, 0.0500 | 0.2000, 0.0500 |
+| Drive limit, sourcing and sinking | 4.60, 7.50 mA | 4.88, 8.59 mA | 4.34, 6.44 mA |
+| Output-stage idle current | 10.1 uA | 7.6 uA | 13.0 uA |
+
+The model settles 2.3% to 6.8% later than the transistors. Its gain error is -0.035% to -0.0005%, and on the channel bench it reads the gain within 0.016% in both ranges at every corner, as the transistors do. The first model settled 15% to 17% late and ran out of drive at the ADC's sampling edge (`doc/failures/model_settling.rst`, `doc/failures/model_drive_clamp.rst`, and DR-13 to DR-20 in the design review). It has no noise, offset or bias start-up, and it holds for the product's ADC load. `make linearity` sweeps it across both ranges at each corner (`doc/records/linearity.txt`).
+
+Under the planted fault `tests/faults/gain5_tap_slip.patch` the model bench reads the gain-5 tap ratio as 0.1000. The settling error stays within 2.6%, because the model follows the slip, and model_gain_error fails at +12.2% to +15.2%.
+
+## Datasheet
+
+`doc/datasheet.md` is the user guide: pins, application circuit, operating modes, the electrical characteristics over the corners, the curves, the timing that an ADC user needs and the model. `make datasheet` writes it from its template, `doc/datasheet.md.in`, and the values of a whole run. The committed copy was written from the CI run named above.
 
 ## Layout
 
@@ -91,21 +128,25 @@ The output stage: each translinear loop in one row of equal fingers beside its o
 
 The feedback string: 20 units and two dummies as straight bars at one pitch, joined in metal1, with the transmission gates at the vref end and equal tap wires.
 
-A planted layout fault, `tests/faults/pair_unit_crossed.patch`, joins one pair unit's drain to the other side in `layout/tyrafe_input.tcl`, and its configuration's LVS must fail on it. The planted circuit fault, `tests/faults/range_decode_inverted.patch`, inverts the range decode in the schematic and the layout of tyrafe_feedback alike, and the row gain_error must fail on it.
+A planted layout fault, `tests/faults/pair_unit_crossed.patch`, joins one pair unit's drain to the other side in `layout/tyrafe_input.tcl`, and its configuration's LVS must fail on it. The planted circuit fault `tests/faults/range_decode_inverted.patch` inverts the range decode in the schematic and the layout of tyrafe_feedback alike, and the row gain_error must fail on it. The second, `tests/faults/gain5_tap_slip.patch`, puts the gain-5 tap's via one bar over, on the head that joins units 2 and 3, and the model's row model_gain_error must fail on it (see Model).
 
 ## Running it
 
-You need `signoff`, the project's sign-off command, with ngspice 45, Magic, netgen, KLayout, Tcl and the sky130A PDK under `PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. The three block configurations end in SIGNOFF PASS. While the model is missing, the whole channel's run ends in SIGNOFF OPEN, because the row model_agreement fails and stands in `signoff/pending`.
+You need `signoff`, the project's sign-off command, with ngspice 45, OpenVAF, Magic, netgen, KLayout, Tcl and the sky130A PDK under `PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. In the last CI run every configuration, the whole channel's and the three blocks', ended in SIGNOFF PASS.
 
 Run the whole channel at the typical corner:
 
     make channel
 
-Run the tests (the tcltest suite, the layout from source, then `signoff run` on each configuration in `signoff/`, then the pending list):
+Run the tests (the tcltest suite, the layout and the model from source, then `signoff run` on each configuration in `signoff/`, then the pending list):
 
     make test
 
-`.ci/run` installs what it needs and runs `make test`. On a clean clone it took 7 min 14 s on 8 cores (`make test` 431 s), most of it in the whole channel's run, where the swing bench's DC sweep needs gmin stepping at nearly every point.
+`.ci/run` installs what it needs and runs `make test`. On a clean clone it took 9 min 21 s on 8 cores (`make test` 558 s), most of it in the whole channel's run, where the swing bench's DC sweep needs gmin stepping at nearly every point and the two planted circuit faults rerun their rows at every corner.
+
+Outside CI, `make linearity` records the model's gain error against output level (`doc/records/linearity.txt`), `make plots` draws the datasheet's curves (it needs gnuplot), and `make datasheet` writes `doc/datasheet.md` from a whole run's values. `make crossings`, `make mismatch` and `make wiring` write the other records in `doc/records/`.
+
+TYRAFE has no logic. PD and RANGE are decoded by transistor inverters inside tyrafe_bias and tyrafe_feedback, so a logic testbench, an Icarus reset test and the OpenROAD flow do not apply, and there is no logic fault.
 
 ## Layout of the repository
 
@@ -114,7 +155,8 @@ Run the tests (the tcltest suite, the layout from source, then `signoff run` on 
 | circuit | One hand-written SPICE subcircuit for each block, and the top level |
 | benches | ngspice testbenches, their shared fixtures and the noise-sum helper |
 | layout | One Magic Tcl script for each drawn block, and the drawing steps they share |
-| scripts | Record, wiring, plot and crossing helpers |
+| model | The Verilog-A model, its characterisation, its linearity sweep and the measurement helpers |
+| scripts | Record, wiring, plot, curve, datasheet and crossing helpers |
 | signoff | The sign-off configurations, the locked limits and the pending list |
 | tests | The tcltest suite, its cases and the planted faults |
-| doc | The design review, notes on design failures, the records and the plots |
+| doc | The datasheet and its template, the design review, notes on design failures, the records and the plots |
