@@ -48,7 +48,7 @@ Every figure below is from the whole run `signoff run signoff/tyrafe.toml` that 
 | Input noise, 1 Hz to 10 kHz, gain 20 (stretch) | at most 25 uV rms | 16.8 uV rms | ff_hot | extracted core, bias schematic, .noise |
 | Model against transistors, 0.1% settling time of the 1 V step | within 10% | 6.8% | ff_hot, falling | model against extracted core, bias schematic |
 | Model's gain error, two-point slope, each range (project row) | within 1% | -0.035% | ff_hot, gain 20 | model |
-| Whole channel on the model through the clocked ADC (project row) | within 1% | -0.016% | -0.016%WHERE | model |
+| Whole channel on the model through the clocked ADC (project row) | within 1% | -0.016% | ff_hot, gain 20 | model |
 | THD at 1 kHz, 2 Vpp, gain 5 (stretch) | at most -60 dB | -68.6 dB | ff_hot | model |
 
 ![Channel at tt: power-up with PD high, PD release, two bridge levels at gain 5, RANGE rise, two levels at gain 20](doc/channel_tt.png)
@@ -82,7 +82,7 @@ Each drawn block also has its own configuration, whose row is judged on that blo
 
 The model bench, `model/characterise.tcl`, is a command bench that lists the four blocks. At each corner it runs the block benches and the loop bench on the netlist that signoff hands it (the extracted core and the bias schematic), writes `parameters.txt` into its run folder, and then runs the settle bench on the transistors and on the model and the gain and channel benches and a 1 kHz sine on the model. It prints settling_error_pct for each edge, model_gain_error_pct and model_function_error_pct for each range and thd_db. The rows model_gain_error and model_function are the project's own. They hold the model to the specification's 1%, so that a circuit slip that the characterisation carries into the model shows in a figure of the model.
 
-These parameters are from the whole run of the same CI run:
+The model bench wrote these parameters in the same CI run:
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -142,7 +142,7 @@ Run the tests (the tcltest suite, the layout and the model from source, then `si
 
     make test
 
-`.ci/run` installs what it needs and runs `make test`. On a clean clone it took 9 min 21 s on 8 cores (`make test` 558 s), most of it in the whole channel's run, where the swing bench's DC sweep needs gmin stepping at nearly every point and the two planted circuit faults rerun their rows at every corner.
+`.ci/run` installs what it needs and runs `make test`. On a clean clone of 2011ad7 it took 9 min 21 s on 8 cores (`make test` 558 s), and on a clean clone of 2c08bea, which changed only documents, records, plots, the pending list and the model's deck-writing step, 7 min 54 s (`make test` 472 s) with every value of the whole run identical and every configuration in SIGNOFF PASS. Most of the time goes into the whole channel's run, where the swing bench's DC sweep needs gmin stepping at nearly every point and the two planted circuit faults rerun their rows at every corner.
 
 Outside CI, `make linearity` records the model's gain error against output level (`doc/records/linearity.txt`), `make plots` draws the datasheet's curves (it needs gnuplot), and `make datasheet` writes `doc/datasheet.md` from a whole run's values. `make crossings`, `make mismatch` and `make wiring` write the other records in `doc/records/`.
 

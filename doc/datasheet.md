@@ -118,7 +118,7 @@ OUT settles within one conversion period of the MCU's ADC in the gain-5 range. T
 | RANGE from 20 to 5, 50 mV input | 4.0 us | 3.7 us | 4.4 us | 1 |
 | PD release (wake-up), gain 20, 50 mV input | 23.6 us | 22.9 us | 24.6 us | 2 |
 
-The 1 V step at gain 5 settles in the time that the table of electrical characteristics gives, which is less than one conversion period, so after such a step you discard only the conversion in progress.
+The 1 V step at gain 5 settles within 5.54 us at every corner (the settling row of the table above), which is less than one conversion period, so after such a step you discard the conversion in progress and one more.
 
 ![1 V step of OUT in the gain-20 range, tt](curve_step.png)
 
