@@ -96,8 +96,9 @@ wiring: layout
 # The model's gain error against output level in each range at each corner, outside CI
 # The model bench characterises each corner first, and the sweep runs on the parameters it wrote.
 MODEL_CORNERS := tt ss_cold ff_hot
+MODEL_NOTE := Source: the Verilog-A model, on the parameters that the model bench characterised at each corner from the extracted core (tyrafe_input, tyrafe_output and tyrafe_feedback) with tyrafe_bias as a schematic. signoff prints "on the schematic" on the model rows all the same; signoff/pending lists that as a tool row.
 linearity: model
-	tclsh scripts/record.tcl doc/records/linearity.txt linearity \
+	tclsh scripts/record.tcl -note '$(MODEL_NOTE)' doc/records/linearity.txt linearity \
 	  "$(SIGNOFF) sim signoff/tyrafe.toml model --corner $(subst $(space),$(comma),$(MODEL_CORNERS))" \
 	  $(foreach corner,$(MODEL_CORNERS),"tclsh model/linearity.tcl build/signoff/tyrafe.sim.model/spec/model/$(corner)")
 

@@ -46,5 +46,10 @@ let dc_loop_gain_db = loop_db[0]
 let feedback_negative = real(loop_gain[0]) gt 0
 let phase_margin_deg = feedback_negative * (180 + phase_at_crossover) - (1 - feedback_negative) * 180
 print dc_loop_gain_db crossover_hz phase_margin_deg
+
+* Write the loop gain for the datasheet's plot
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.txt loop_db loop_phase
 .endc
 .end

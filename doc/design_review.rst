@@ -168,15 +168,17 @@ signoff/tyrafe.toml`` at the tt, ss_cold and ff_hot corners, and for DR-12 onwar
      - serious
      - The limits are headroom to vddo and vsso, and each output device runs out of current within
        an edge of that headroom, a seventh of the way to the table's end level.
-     - Overdriven model at 3.0, 3.3 and 3.6 V on the ss_cold parameters: OUT stays within 5 mV of
-       the supply and 1 mV of ground, against 2.993 V at 3.0 V on the transistors.
+     - Model overdriven by 500 mV either way at 3.0, 3.3 and 3.6 V on the tt parameters: OUT
+       stays 5.8 to 6.3 mV below the supply and 2.0 to 2.4 mV above ground (``make plots``,
+       ``doc/records/model_curves.txt``).
    * - DR-18
      - The model holds its gates at idle while PD is high, whereas the transistors hold gp at vdd
        and gn at vss and restart their bias, so the model wakes in 17.8 us against 23.6 us at tt.
      - serious
      - Not modelled. The datasheet says that the model has no start-up transient and gives the
        wake-up time and the conversions to discard from the transistors.
-     - The wake-up bench on the transistors (``make plots``, ``doc/records/curves.txt``).
+     - The wake-up bench on the transistors and on the model at tt (``make plots``,
+       ``doc/records/curves.txt`` and ``doc/records/model_curves.txt``).
    * - DR-19
      - The lag fit returned a lag with no error when the transistors' margin lay outside what a lag
        can reach, for example the -180 deg that the loop bench prints for positive feedback.

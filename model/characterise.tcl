@@ -36,6 +36,7 @@ namespace eval characterise {
             lappend out ".include $netlist"
         }
         set replaced 0
+        set overridden {}
         foreach line [lrange $lines 1 end] {
             if {[regexp {^\.include \$ROOT/circuit/tyrafe_\w+\.sp$} $line]} {
                 continue
@@ -53,6 +54,7 @@ namespace eval characterise {
             foreach {name value} $option(-overrides) {
                 if {[regexp "^\\.param $name=" $line]} {
                     set line ".param $name=$value"
+                    lappend overridden $name
                 }
             }
             if {$option(-model) ne "" && [regexp {^xdut (.*) tyrafe$} $line -> nodes]} {
@@ -64,6 +66,11 @@ namespace eval characterise {
                 if {[regexp $pattern $line]} {
                     lappend out {*}$extra
                 }
+            }
+        }
+        foreach {name value} $option(-overrides) {
+            if {$name ni $overridden} {
+                error "$bench: no .param $name line to override"
             }
         }
         if {$option(-model) ne ""} {

@@ -141,6 +141,10 @@ test deck-override {an override replaces the whole .param line} -body {
     list [llength [lsearch -all [split $text \n] {.param gain=20}]] [llength [lsearch -all [split $text \n] {.param gain=5}]]
 } -result {1 0}
 
+test deck-override-missing {an override with no .param line to replace fails} -body {
+    characterise::deck $bench /h /n -overrides {range_high 1}
+} -returnCodes error -match glob -result {*no .param range_high line*}
+
 test deck-model {the model takes xdut's nodes, and its card goes in before .end without the netlist} -body {
     set text [characterise::deck $bench /h /n -model {gm1 4e-05 cm 6e-12}]
     set lines [split $text \n]

@@ -227,7 +227,7 @@ test unknown-placeholder-fails {a placeholder that the script does not fill fail
     datasheet::fill "@ELECTRICAL@ @CURVES@" {@ELECTRICAL@ table}
 } -returnCodes error -result {the template holds the unknown placeholder @CURVES@}
 
-# The case is written by hand for these tests from the README's results, not taken from a run.
+# The case holds values typed in for these tests from the README's results table, not taken from a run.
 test whole-channel-case {the hand-written whole-channel case fills the template, every limits row in it} -body {
     set output [file join $scratch datasheet_case.md]
     datasheet::main [file join $root tests cases datasheet_values.csv] [file join $root doc datasheet.md.in] $output \

@@ -26,7 +26,12 @@ proc run_loop {circuit} {
     puts $channel "* loop-gain test deck\n$circuit\n[control_block [file join $::root benches loop.sp]]\n.end"
     close $channel
     puts "running ngspice on $deck"
+
+    # Run in the work folder, so that the data the control block writes stays there
+    set here [pwd]
+    cd $work
     catch {exec ngspice -b $deck 2>@1} output
+    cd $here
     set figures [dict create]
     foreach {-> name value} [regexp -all -inline -line {^(\w+)\s*=\s*(\S+)$} $output] {
         dict set figures $name $value

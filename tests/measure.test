@@ -228,7 +228,7 @@ test settling-damped-ring {a damped ring settles at its last exit from the band}
     measure_test::near [measure::settling {*}$ring 1.0 13.0 $ring_band] $ring_exit 0.001
 } -result 1
 
-# Hand-made records with a step at t = 1 and a final value of 1, band 0.01
+# Constructed records with a step at t = 1 and a final value of 1, band 0.01
 test settling-late-small-excursion {a small late excursion counts over a large early one} -body {
     measure::settling {0 1 2 3 4 5 6 7 8 9 10} {0 0 1.5 1 1 1.02 1 1 1 1 1} 1 10 0.01
 } -result 4.5

@@ -3,7 +3,8 @@ Model's output stage ran out of drive at the ADC's sampling edge
 
 Failure
 -------
-Run in place of the transistors on the channel bench, the model read the gain-20 range 1.51% low
+Run in place of the transistors on the channel bench at each corner, on the parameters that the
+model bench then wrote, the model read the gain-20 range 1.51% low
 at tt, 1.05% at ss_cold and 2.02% at ff_hot, against 0.007%, 0.007% and -0.014% on the
 transistors (extracted core, bias schematic). At the tt sampling instant its OUT was still
 14.5 mV from its final value. The 1 V step, which the model bench compares, agreed within 6.8%.
@@ -23,4 +24,5 @@ The output block's drive runs, which hold out 200 mV from each rail with the pai
 also print the gates' mean level. The model bench takes them as the table's two end points, at
 4.6 mA sourcing and 7.5 mA sinking at tt, and the gate drive stops there as the real gates stop at
 the rails. The model bench also runs the channel bench on the model, and the project row
-model_function holds it to 1%. It now reads 0.003% and 0.014% at tt (model bench).
+model_function holds it to 1%. It now reads 0.003% and 0.014% at tt (model bench in the whole run
+of the clean clone of 2011ad7).
