@@ -142,7 +142,7 @@ Run the tests (the tcltest suite, the layout and the model from source, then `si
 
     make test
 
-`.ci/run` installs what it needs and runs `make test`. On a clean clone of 2011ad7 it took 9 min 21 s on 8 cores (`make test` 558 s), and on a clean clone of 2c08bea, which changed only documents, records, plots, the pending list and the model's deck-writing step, 7 min 54 s (`make test` 472 s) with every value of the whole run identical and every configuration in SIGNOFF PASS. Most of the time goes into the whole channel's run, where the swing bench's DC sweep needs gmin stepping at nearly every point and the two planted circuit faults rerun their rows at every corner.
+`.ci/run` installs what it needs and runs `make test`. On a clean clone of 2011ad7 it took 9 min 21 s on 8 cores (`make test` 558 s), and on a clean clone of dee88d7, whose later changes touch no circuit, 7 min 43 s (`make test` 461 s), with every value of the whole run identical and every configuration in SIGNOFF PASS. Most of the time goes into the whole channel's run, where the swing bench's DC sweep needs gmin stepping at nearly every point and the two planted circuit faults rerun their rows at every corner.
 
 Outside CI, `make linearity` records the model's gain error against output level (`doc/records/linearity.txt`), `make plots` draws the datasheet's curves (it needs gnuplot), and `make datasheet` writes `doc/datasheet.md` from a whole run's values. `make crossings`, `make mismatch` and `make wiring` write the other records in `doc/records/`.
 
