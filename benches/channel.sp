@@ -7,10 +7,11 @@ vsupply supply 0 pwl(0 0 10u {vdd})
 vstim stim bridge_mid pwl(0 -0.2 100u -0.2 100.01u 0.2 160u 0.2 160.01u -0.05 220u -0.05 220.01u 0.05)
 vrange range_level 0 pwl(0 0 160u 0 160.01u 1)
 vpd pd_level 0 pwl(0 1 25u 1 25.01u 0)
+vchop chop_level 0 0
 vtrack track 0 pulse(1 0 9.99u 10n 10n 9.99u 20u)
-xbed supply bridge_mid stim range_level pd_level track sample
-+ vdd vss vddo vsso inp vref iref range pd out tyrafe_testbed
-xdut vdd vss vddo vsso inp vref iref range pd out tyrafe
+xbed supply bridge_mid stim range_level pd_level chop_level track sample
++ vdd vss vddo vsso inp vref iref range pd chop out tyrafe_testbed
+xdut vdd vss vddo vsso inp vref iref range pd chop out tyrafe
 
 .control
 set num_threads=1

@@ -6,10 +6,11 @@ vsupply supply 0 {vdd}
 vstim stim bridge_mid dc 0 ac 1
 vrange range_level 0 1
 vpd pd_level 0 0
+vchop chop_level 0 0
 vtrack track 0 1
-xbed supply bridge_mid stim range_level pd_level track sample
-+ vdd vss vddo vsso inp vref iref range pd out tyrafe_testbed
-xdut vdd vss vddo vsso inp vref iref range pd out tyrafe
+xbed supply bridge_mid stim range_level pd_level chop_level track sample
++ vdd vss vddo vsso inp vref iref range pd chop out tyrafe_testbed
+xdut vdd vss vddo vsso inp vref iref range pd chop out tyrafe
 
 .control
 set num_threads=1

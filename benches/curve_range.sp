@@ -7,10 +7,11 @@ vsupply supply 0 {vdd}
 vstim stim bridge_mid dc 50m
 vrange range_level 0 pwl(0 0 40u 0 40.01u 1 100u 1 100.01u 0)
 vpd pd_level 0 pwl(0 1 2u 1 2.01u 0)
+vchop chop_level 0 0
 vtrack track 0 1
-xbed supply bridge_mid stim range_level pd_level track sample
-+ vdd vss vddo vsso inp vref iref range pd out tyrafe_testbed
-xdut vdd vss vddo vsso inp vref iref range pd out tyrafe
+xbed supply bridge_mid stim range_level pd_level chop_level track sample
++ vdd vss vddo vsso inp vref iref range pd chop out tyrafe_testbed
+xdut vdd vss vddo vsso inp vref iref range pd chop out tyrafe
 
 .control
 set num_threads=1

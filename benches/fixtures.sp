@@ -11,7 +11,7 @@ xlower mid vss vss sky130_fd_pr__res_high_po_1p41 l=42.2
 xseries a b vss sky130_fd_pr__res_high_po_1p41 l=3.13
 .ends tyrafe_series_1k
 
-* Supply-level pin driver
+* Supply-level pin driver for RANGE, PD and CHOP
 * The level node runs 0 to 1 with 10 ns edges and scales with the bench supply, so the pin follows a ramping supply.
 .subckt tyrafe_pin supply vss level pin
 bdrive drive vss v = v(level) * v(supply, vss)
@@ -33,8 +33,8 @@ breset sample mid i = v(sample, mid) * ((1 - v(track)) / 1k + 1p)
 * Everything around the IP's pins
 * The fixtures draw from supply upstream of the 0 V ammeters in vdd, vddo, vss and vsso,
 * so those four currents are the IP's own.
-.subckt tyrafe_testbed supply bridge_mid stim range_level pd_level track sample
-+ vdd vss vddo vsso inp vref iref range pd out
+.subckt tyrafe_testbed supply bridge_mid stim range_level pd_level chop_level track sample
++ vdd vss vddo vsso inp vref iref range pd chop out
 xbridge supply 0 bridge_mid tyrafe_bridge
 xsource stim inp 0 tyrafe_series_1k
 emid vref_source 0 supply 0 0.5
@@ -43,9 +43,30 @@ iref supply iref 1u
 cref iref 0 1p
 xrange supply 0 range_level range tyrafe_pin
 xpd supply 0 pd_level pd tyrafe_pin
+xchop supply 0 chop_level chop tyrafe_pin
 xadc supply 0 out track sample tyrafe_adc
 vvdd supply vdd 0
 vvddo supply vddo 0
 vvss vss 0 0
 vvsso vsso 0 0
+
+* Estimated wiring from the pins to their blocks
+cw_inp inp 0 20f
+cw_vref vref 0 30f
+cw_range range 0 30f
+cw_chop chop 0 30f
+cw_out out 0 30f
 .ends tyrafe_testbed
+
+* Estimated wire loads between the blocks, for decks that join the blocks themselves
+* The drawn blocks' extraction holds only their own wiring, and no layout joins them yet.
+* A deck that places tyrafe whole cannot reach these nets, so it runs without them.
+.subckt tyrafe_inner_wires vss inn fa fb gp gn
+* tyrafe_input and tyrafe_output face each other across gp, gn, fa and fb, about 50 um each
+cw_gp gp vss 5f
+cw_gn gn vss 5f
+cw_fa fa vss 5f
+cw_fb fb vss 5f
+* inn from the feedback gates to the pair, about 100 um
+cw_inn inn vss 10f
+.ends tyrafe_inner_wires

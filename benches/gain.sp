@@ -1,6 +1,7 @@
 * TYRAFE closed-loop gain, two-point slope
 .include $ROOT/benches/fixtures.sp
 .include $ROOT/circuit/tyrafe.sp
+.param chop=0
 .param gain=5
 .param range_high={gain > 10 ? 1 : 0}
 .param stim_low={(0.2 - vdd / 2) / gain}
@@ -13,10 +14,11 @@ vsupply supply 0 {vdd}
 vstim stim bridge_mid dc 0
 vrange range_level 0 {range_high}
 vpd pd_level 0 0
+vchop chop_level 0 {chop}
 vtrack track 0 1
-xbed supply bridge_mid stim range_level pd_level track sample
-+ vdd vss vddo vsso inp vref iref range pd out tyrafe_testbed
-xdut vdd vss vddo vsso inp vref iref range pd out tyrafe
+xbed supply bridge_mid stim range_level pd_level chop_level track sample
++ vdd vss vddo vsso inp vref iref range pd chop out tyrafe_testbed
+xdut vdd vss vddo vsso inp vref iref range pd chop out tyrafe
 
 .control
 set num_threads=1

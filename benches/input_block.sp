@@ -3,18 +3,20 @@
 .include $ROOT/circuit/tyrafe_bias.sp
 .include $ROOT/circuit/tyrafe_input.sp
 .include $ROOT/circuit/tyrafe_output.sp
+.param chop=0
 
 vsupply supply 0 {vdd}
 vstim stim bridge_mid dc 0 ac 1
 vrange range_level 0 0
 vpd pd_level 0 0
+vchop chop_level 0 {chop}
 vtrack track 0 1
-xbed supply bridge_mid stim range_level pd_level track sample
-+ vdd vss vddo vsso inp vref iref range pd out tyrafe_testbed
+xbed supply bridge_mid stim range_level pd_level chop_level track sample
++ vdd vss vddo vsso inp vref iref range pd chop out tyrafe_testbed
 
 * Channel without its feedback network
 xbias vdd vss iref pd pdb ntail ncas pfold pcas iabp iabn tyrafe_bias
-xinput vdd vss inp inn ntail ncas pfold pcas fa fb gp gn tyrafe_input
+xinput vdd vss inp inn chop ntail ncas pfold pcas fa fb gp gn tyrafe_input
 xoutput vdd vss vddo vsso fa fb gp gn iabp iabn pd pdb out tyrafe_output
 
 * Servo the loop at DC only

@@ -1,21 +1,23 @@
 * TYRAFE loop gain and phase margin, gain-5 range
 .include $ROOT/benches/fixtures.sp
 .include $ROOT/circuit/tyrafe.sp
+.param chop=0
 
 vsupply supply 0 {vdd}
 vstim stim bridge_mid dc 0
 vrange range_level 0 0
 vpd pd_level 0 0
+vchop chop_level 0 {chop}
 vtrack track 0 1
-xbed supply bridge_mid stim range_level pd_level track sample
-+ vdd vss vddo vsso inp vref iref range pd out tyrafe_testbed
+xbed supply bridge_mid stim range_level pd_level chop_level track sample
++ vdd vss vddo vsso inp vref iref range pd chop out tyrafe_testbed
 
 * Channel wired block by block, opened between output and feedback
 xbias vdd vss iref pd pdb ntail ncas pfold pcas iabp iabn tyrafe_bias
-xinput vdd vss inp inn ntail ncas pfold pcas fa fb gp gn tyrafe_input
+xinput vdd vss inp inn chop ntail ncas pfold pcas fa fb gp gn tyrafe_input
 xoutput vdd vss vddo vsso fa fb gp gn iabp iabn pd pdb out tyrafe_output
 xfeedback vdd vss loop_return vref inn range tyrafe_feedback
-xwires vss inp vref range inn out fa fb gp gn tyrafe_wires
+xwires vss inn fa fb gp gn tyrafe_inner_wires
 
 * Middlebrook double injection at the break
 * The 0 V source keeps the DC loop closed; the two AC runs give the voltage and current loop gains.

@@ -8,13 +8,14 @@ vsupply supply 0 {vdd}
 vstim stim bridge_mid dc 0 ac 0
 vrange range_level 0 0
 vpd pd_level 0 0
+vchop chop_level 0 0
 vtrack track 0 1
-xbed supply bridge_mid stim range_level pd_level track sample
-+ vdd vss vddo vsso inp vref iref range pd out_pin tyrafe_testbed
+xbed supply bridge_mid stim range_level pd_level chop_level track sample
++ vdd vss vddo vsso inp vref iref range pd chop out_pin tyrafe_testbed
 
 * Channel without its feedback network
 xbias vdd vss iref pd pdb ntail ncas pfold pcas iabp iabn tyrafe_bias
-xinput vdd vss inp inn ntail ncas pfold pcas fa fb gp gn tyrafe_input
+xinput vdd vss inp inn chop ntail ncas pfold pcas fa fb gp gn tyrafe_input
 xoutput vdd vss vddo vsso fa fb gp gn iabp iabn pd pdb out tyrafe_output
 
 * Hold out 200 mV from a rail, inn on vref

@@ -1,15 +1,17 @@
 * TYRAFE 1 V step settling, gain-5 range
 .include $ROOT/benches/fixtures.sp
 .include $ROOT/circuit/tyrafe.sp
+.param chop=0
 
 vsupply supply 0 {vdd}
 vstim stim bridge_mid pwl(0 -0.1 40u -0.1 40.01u 0.1 80u 0.1 80.01u -0.1)
 vrange range_level 0 0
 vpd pd_level 0 pwl(0 1 2u 1 2.01u 0)
+vchop chop_level 0 {chop}
 vtrack track 0 1
-xbed supply bridge_mid stim range_level pd_level track sample
-+ vdd vss vddo vsso inp vref iref range pd out tyrafe_testbed
-xdut vdd vss vddo vsso inp vref iref range pd out tyrafe
+xbed supply bridge_mid stim range_level pd_level chop_level track sample
++ vdd vss vddo vsso inp vref iref range pd chop out tyrafe_testbed
+xdut vdd vss vddo vsso inp vref iref range pd chop out tyrafe
 
 .control
 set num_threads=1
