@@ -40,19 +40,20 @@ xpout out gp vddo vddo sky130_fd_pr__pfet_g5v0d10v5 w=240 l=0.7 nf=40
 + ad=34.8 as=36.54 pd=251.6 ps=264.18
 
 * Miller compensation on gp, top plates on the gate side
-* Four 19.5 um units make 1521 um2 (about 3 pF), because the kit's MIM generator stops at 30 um.
-* With 3 pF on gn too, the 45 uS pair gives about 1.2 MHz GBW.
-xcmp1 gp out sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
-xcmp2 gp out sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
-xcmp3 gp out sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
-xcmp4 gp out sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
+* Four 18.5 um units make 1369 um2 (about 2.7 pF), because the kit's MIM generator stops at 30 um.
+* This size lets the gain-20 range settle within 30 us of a CHOP toggle at ff, 105 C with high MIM capacitance.
+* With 2.7 pF on gn too, the 45 uS pair gives about 1.3 MHz GBW.
+xcmp1 gp out sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
+xcmp2 gp out sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
+xcmp3 gp out sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
+xcmp4 gp out sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
 
 * Miller compensation on gn
 * The bottom plates sit on out, where their substrate capacitance does no harm.
-xcmn1 gn out sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
-xcmn2 gn out sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
-xcmn3 gn out sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
-xcmn4 gn out sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
+xcmn1 gn out sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
+xcmn2 gn out sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
+xcmn3 gn out sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
+xcmn4 gn out sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
 
 * Power-down switches
 * minimum length, only leakage to hold gp at vdd

@@ -134,8 +134,8 @@ device pout $pmos [dict merge $loop {nf 40 topc 0 viagt 100}] 57.0 $yp
 
 # Place the Miller capacitor arrays over field
 set mim sky130_fd_pr__cap_mim_m3_1
-device cmp $mim {w 19.5 l 19.5 nx 2 ny 2 bconnect 0} 22.0 21.1
-device cmn $mim {w 19.5 l 19.5 nx 2 ny 2 bconnect 0} 67.12 21.1
+device cmp $mim {w 18.5 l 18.5 nx 2 ny 2 bconnect 0} 22.0 21.1
+device cmn $mim {w 18.5 l 18.5 nx 2 ny 2 bconnect 0} 67.12 21.1
 
 # Strap the NMOS drains and sources
 bus $xpdn 1 0.79 1 [expr {$yn + 0.24}] 0.35
@@ -245,25 +245,25 @@ for {set j 12} {$j < 39} {incr j 3} {
     wire via2 [expr {$x - 0.15}] [expr {$ypbus_lo - 0.6}] [expr {$x + 0.15}] [expr {$ypbus_lo + 0.6}]
     wire metal3 [expr {$x - 0.25}] [expr {$yp - 4.5}] [expr {$x + 0.25}] [expr {$ypbus_lo + 0.7}]
 }
-wire metal3 78.5 41.0 84.5 [expr {$yn + 4.5}]
+wire metal3 78.5 40.0 84.5 [expr {$yn + 4.5}]
 
 # Join the bottom plates through the column gaps
 # Metal3 stays out of the row gaps, where it would sit under the top-plate tabs.
-foreach x {21.4 43.96 66.52} {
-    wire metal3 $x 0.6 [expr {$x + 1.2}] 41.6
+foreach {x0 x1} {21.4 22.6 42.96 46.16 66.52 67.72} {
+    wire metal3 $x0 1.6 $x1 40.6
 }
 
 # Join the top plates of each array and drop gp and gn to them in metal4
-wire metal4 9.73 42.0 32.81 42.8
-wire metal4 43.7 42.0 77.93 42.8
+wire metal4 10.23 41.0 32.31 41.8
+wire metal4 43.7 41.0 77.43 41.8
 wire metal3 30.0 [expr {$track(3) - 0.3}] 31.5 [expr {$track(3) + 0.3}]
 wire via2 30.1 [expr {$track(3) - 0.15}] 30.4 [expr {$track(3) + 0.15}]
 wire via3 30.9 [expr {$track(3) - 0.2}] 31.3 [expr {$track(3) + 0.2}]
-wire metal4 30.8 42.0 31.4 [expr {$track(3) + 0.3}]
+wire metal4 30.8 41.0 31.4 [expr {$track(3) + 0.3}]
 wire metal3 43.2 [expr {$track(2) - 0.3}] 44.7 [expr {$track(2) + 0.3}]
 wire via2 43.3 [expr {$track(2) - 0.15}] 43.6 [expr {$track(2) + 0.15}]
 wire via3 43.8 [expr {$track(2) - 0.2}] 44.2 [expr {$track(2) + 0.2}]
-wire metal4 43.7 42.0 44.3 [expr {$track(2) + 0.3}]
+wire metal4 43.7 41.0 44.3 [expr {$track(2) + 0.3}]
 
 # Label the ports
 pin vdd metal1 0 [expr {$yp + 3.72}] 1.0 73.0
@@ -278,7 +278,7 @@ pin iabp metal2 0 [expr {$track(4) - 0.3}] 0.6 [expr {$track(4) + 0.3}]
 pin iabn metal2 0 [expr {$track(1) - 0.3}] 0.6 [expr {$track(1) + 0.3}]
 pin pd metal1 0 [expr {$yn + 1.005}] 0.6 [expr {$yn + 1.235}]
 pin pdb metal1 0 [expr {$yp - 1.255}] 0.6 [expr {$yp - 1.025}]
-wire metal3 88.08 30.0 89.08 32.0
+wire metal3 87.08 30.0 89.08 32.0
 pin out metal3 88.08 30.0 89.08 32.0
 
 # Write the GDS

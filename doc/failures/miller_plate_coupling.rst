@@ -24,9 +24,13 @@ Attempts
    gn 87 fF. It was not kept, because it only thins the counted metal4 and leaves the top plate's
    contacts at a fifth of the kit's default.
 
+The Miller units later shrank from 19.5 um to 18.5 um, so that the gain-20 range settles from a
+CHOP toggle in time (see the note on the CHOP toggle). gp now reads 195.5 fF and gn 177.5 fF, of
+which 143.2 fF and 138.3 fF lie to out (``make wiring``, extracted layout).
+
 Result
 ------
-The excess is in parallel with the 3 pF Miller capacitor, not a load to ground, so it lowers the
+The excess is in parallel with the Miller capacitor (3 pF, now 2.7 pF), not a load to ground, so it lowers the
 unity-gain frequency by about 5% and does not cost phase margin. The loop bench at tt on the
 extracted core moved from 173 kHz and 78.5 deg (tyrafe_input drawn) to 165 kHz and 78.9 deg
 (tyrafe_output drawn too). The loop, settle and gain rows
