@@ -9,9 +9,9 @@ tyrafe_output added its own 14.8 fF.
 
 Cause
 -----
-fb is the gate net of the summing mirror: 32 fingers of 6 um by 3 um in two rows, strapped
-between the rows. Magic counts three things on it that lie inside the generated devices, not in
-the drawn wiring:
+fb is the gate net of the summing mirror, drawn first as 32 fingers of 6 um by 3 um in two rows,
+strapped between the rows. Magic counts three things on it that lie inside the generated devices,
+not in the drawn wiring:
 
 - the fringe between each gate and the local-interconnect and metal1 stripes over its source
   and drain, 192 um of gate edge on each side, which scales with the mirror's total width and
@@ -38,12 +38,20 @@ Each figure is fb in tyrafe_input from its capacitance-only extraction.
    trial build: 51.4 fF.
 6. The contacts over the middle 40% (``diffcov 40``), with the mirror's three metal2 lines a row
    moved from 1.6 um to 1.0 um off the row's centre so that the vias stay on the shortened
-   stripes: 46.4 fF (31.9 fF to the substrate, mirl 6.7, mirr 5.6). This is the drawn layout,
-   with DRC clean and LVS matched (``signoff run signoff/tyrafe_input.toml``).
+   stripes: 46.4 fF (31.9 fF to the substrate, mirl 6.7, mirr 5.6), with DRC clean and LVS
+   matched (``signoff run signoff/tyrafe_input.toml``).
+7. The block was redrawn with its three choppers, and the mirror with fewer, wider fingers: one
+   interdigitated row of 16 fingers of 12 um by 3 um (eight a device, ``nf=8`` in the schematic),
+   gate contacts on the strapped top side only, bare stripes contacted over their middle 40%, and
+   the three metal2 lines 1.0 um apart across the row. fb reads 33.4 fF (vss 22.6, mirr 4.2,
+   mirl 3.5) from ``signoff extract signoff/tyrafe_input.toml tyrafe_input`` and
+   ``tclsh scripts/net_wiring.tcl build/extracted/tyrafe_input.spice fb``, extracted layout. This
+   is the drawn layout, with DRC clean and LVS matched (``signoff run signoff/tyrafe_input.toml``).
+   The choppers CH2 and CH3 later moved to the cascodes' drains, which rewired the block around
+   the mirror, and fb now reads 33.2 fF (vss 22.4, mirr 4.2, mirl 3.9) by ``make wiring``.
 
-What is left is the field poly of 32 gates to the substrate and the drains' fringe. A layout with
-fewer, wider fingers would shorten the field poly at the finger ends, but it would redraw the whole
-block for a part of 32 fF.
+What is left is mostly the gate edge's fringe to the stripes, which scales with the total width
+and not with the finger count, and the field poly of 16 gates to the substrate.
 
 The floating source
 -------------------
@@ -51,14 +59,22 @@ The same fringe, between full metal1 strips, put 7.8 fF between fa and fb across
 current source in tyrafe_output, where fa read 16.4 fF and fb 14.8 fF, so fa read 21.1 fF over
 both blocks. Its two devices' strips are now bare of metal1 too and are contacted only under
 their buses: fa 11.7 fF and fb 10.6 fF in tyrafe_output (``make wiring``), with DRC clean and LVS
-matched (``signoff run signoff/tyrafe_output.toml``). fa now reads 16.4 fF over both blocks,
-within the plan, and fb 57.0 fF.
+matched (``signoff run signoff/tyrafe_output.toml``). With attempt 7 and the rewired choppers, fa
+reads 16.3 fF over both blocks, within the plan, and fb 43.8 fF (4.6 fF and 33.2 fF in
+tyrafe_input by ``make wiring``, extracted layout).
 
 Result
 ------
 The mirror's own gate capacitance on fb is about 1.2 pF by hand estimate (576 um2 of thick-oxide
-gate in saturation), so the 46.4 fF is about 4% more, and the mirror pole moves by that much. The
-uncontacted 1.8 um at each stripe end adds, by estimate from the n+ sheet resistance, some tens of
-ohms to each stripe, against the mirror's 1/gm of tens of kohm. A capacitance-only extraction does
-not show it. gain_error, phase_margin and settling are judged on this extraction by the whole run
-(figures in the README). fb stays listed as unmet in ``signoff/pending``.
+gate in saturation), so the 33.2 fF is about 3% more, and the mirror pole moves by that much. The
+uncontacted 3.5 um at each end of a 12 um stripe adds, by estimate from the n+ sheet resistance
+(114 ohm per square), some tens of ohms to each device, against the mirror's 1/gm of tens of kohm.
+A capacitance-only extraction does not show it. gain_error, phase_margin and settling are judged
+on this extraction by the whole run (figures in the README). fb stays listed as unmet in
+``signoff/pending``.
+
+The 12 um fingers fall in the 8 to 20 um width bin of the kit's model, while the output NMOS keeps
+6 um fingers in the 4 to 8 um bin. fb still follows gn at idle within 9 to 20 mV over the three
+corners (extracted layout). The figures are the operating points of the decks that ``signoff run
+signoff/tyrafe_input.toml`` wrote under ``build/signoff/tyrafe_input/spec/input_block``, rerun
+directly in ngspice with ``ngbehavior=hsa``.
