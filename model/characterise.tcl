@@ -266,7 +266,7 @@ namespace eval characterise {
     }
 
     # A deck of the model alone in the bench fixtures, with its own stimulus and control lines
-    proc model_deck {title header card stimulus range control} {
+    proc model_deck {title header card stimulus range control {chop 0}} {
         variable model_name
         return [join [list \
             "* $title" \
@@ -276,10 +276,11 @@ namespace eval characterise {
             "vstim stim bridge_mid $stimulus" \
             "vrange range_level 0 $range" \
             "vpd pd_level 0 0" \
+            "vchop chop_level 0 $chop" \
             "vtrack track 0 1" \
-            "xbed supply bridge_mid stim range_level pd_level track sample" \
-            "+ vdd vss vddo vsso inp vref iref range pd out tyrafe_testbed" \
-            "ndut vdd vss vddo vsso inp vref iref range pd out $model_name" \
+            "xbed supply bridge_mid stim range_level pd_level chop_level track sample" \
+            "+ vdd vss vddo vsso inp vref iref range pd chop out tyrafe_testbed" \
+            "ndut vdd vss vddo vsso inp vref iref range pd chop out $model_name" \
             {*}[model_card $card] \
             ".control" \
             "set num_threads=1" \
@@ -300,6 +301,24 @@ namespace eval characterise {
             "wrdata sine.txt v(out)" \
             "let out_peak_v = (vecmax(v(out)) - vecmin(v(out))) / 2" \
             "print out_peak_v"]]
+    }
+
+    # Chop toggle of the model, gain-20 range, bridge at balance, with the pair's offset set
+    # chop rises at 20 us, and OUT is read just before the toggle and 60 us after it.
+    proc chop_deck {header card offset} {
+        dict set card pair_offset $offset
+        return [model_deck "TYRAFE model chop toggle, gain-20 range" $header $card "dc 0" 1 [list \
+            "tran 20n 80u" \
+            "meas tran out_chop_low_v find v(out) at=19.9u" \
+            "meas tran out_chop_high_v find v(out) at=79.9u"] \
+            "pwl(0 0 20u 0 20.01u 1)"]
+    }
+
+    # Size of the toggle step in mV from the two levels that the chop run printed
+    proc chop_step_mv {values} {
+        set low [measure::value $values out_chop_low_v]
+        set high [measure::value $values out_chop_high_v]
+        return [expr {1000.0 * abs($high - $low)}]
     }
 
     # Loop gain of the model, gain-5 range, from a closed-loop AC run
@@ -439,6 +458,11 @@ proc main {} {
     set rows [measure::read_columns [file join $folder sine.txt]]
     puts "model output amplitude [measure::value $sine out_peak_v] V"
     puts "thd_db = [measure::thd_db [measure::column $rows 0] [measure::column $rows 1] 1e3 10]"
+
+    # Toggle chop on the model with a 9 mV pair offset, gain 20
+    set toggle [characterise::simulate $folder chop_model [characterise::chop_deck $header $card 9e-3]]
+    puts "model OUT [measure::value $toggle out_chop_low_v] V with chop low, [measure::value $toggle out_chop_high_v] V with chop high"
+    puts "model_chop_step_mv = [characterise::chop_step_mv $toggle]"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

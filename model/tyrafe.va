@@ -3,9 +3,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module tyrafe(vdd, vss, vddo, vsso, inp, vref, iref, range, pd, out);
-    inout vdd, vss, vddo, vsso, inp, vref, iref, range, pd, out;
-    electrical vdd, vss, vddo, vsso, inp, vref, iref, range, pd, out;
+module tyrafe(vdd, vss, vddo, vsso, inp, vref, iref, range, pd, chop, out);
+    inout vdd, vss, vddo, vsso, inp, vref, iref, range, pd, chop, out;
+    electrical vdd, vss, vddo, vsso, inp, vref, iref, range, pd, chop, out;
 
     // Mean gate drive of the output pair from its idle level, and the tap from vref
     electrical gate, tap;
@@ -23,6 +23,10 @@ module tyrafe(vdd, vss, vddo, vsso, inp, vref, iref, range, pd, out);
     parameter real r1 = 500e6 from (0:inf);
     parameter real iclip_rise = 4e-6 from (0:inf);
     parameter real iclip_fall = 4e-6 from (0:inf);
+
+    // Input offset of the pair in volts with chop low, reversed with chop high
+    // The model bench leaves it at 0. Set it to see the toggle step in a system run.
+    parameter real pair_offset = 0;
 
     // Sharpness of each knee, 1 for a plain tanh
     parameter real knee_rise = 1 from (0:inf);
@@ -105,7 +109,7 @@ module tyrafe(vdd, vss, vddo, vsso, inp, vref, iref, range, pd, out);
     parameter real clamp_slope = 0.1 from (0:inf);
     parameter real clamp_knee = 2e-3 from (0:inf);
 
-    real on, beta, vd, first, x, stage, pair_source, pair_sink, source_room, sink_room;
+    real on, beta, polarity, vd, first, x, stage, pair_source, pair_sink, source_room, sink_room;
 
     // One cubic Hermite segment between (x0, y0) and (xe, ye) with end slopes s0 and se
     analog function real hermite;
@@ -154,15 +158,17 @@ module tyrafe(vdd, vss, vddo, vsso, inp, vref, iref, range, pd, out);
     endfunction
 
     analog begin
-        // Power-down and range, decoded at mid-supply as the circuit's inverters do
+        // Power-down, range and chop, decoded at mid-supply as the circuit's inverters do
         on = 0.5 * (1 - tanh((V(pd, vss) - 0.5 * V(vdd, vss)) / 0.05));
         beta = V(range, vss) > 0.5 * V(vdd, vss) ? beta20 : beta5;
+        polarity = -tanh((V(chop, vss) - 0.5 * V(vdd, vss)) / 0.05);
 
         // Tap, lagging out by the loop's own delay
         I(tap) <+ V(tap) - beta * V(out, vref) + tau_loop * ddt(V(tap));
 
-        // First stage: the pair against the tap, clipped where one folded branch empties
-        vd = V(inp, vref) - V(tap);
+        // First stage: the pair and its chopped offset against the tap, clipped where one folded
+        // branch empties
+        vd = V(inp, vref) + polarity * pair_offset - V(tap);
         // The folded branch empties more abruptly than a tanh, so the tanh is sharpened by the knee
         // exponent. Near zero drive the slope is gm1 and the exact form is skipped, because its
         // derivative there is zero times infinity.
@@ -241,6 +247,7 @@ module tyrafe(vdd, vss, vddo, vsso, inp, vref, iref, range, pd, out);
         I(iref, vss) <+ V(iref, vss) / riref;
         I(range, vss) <+ 1e-15 * V(range, vss);
         I(pd, vss) <+ 1e-15 * V(pd, vss);
+        I(chop, vss) <+ 1e-15 * V(chop, vss);
         I(inp, vss) <+ 1e-15 * V(inp, vss);
     end
 endmodule

@@ -150,7 +150,7 @@ test deck-model {the model takes xdut's nodes, and its card goes in before .end 
     set lines [split $text \n]
     list [lsearch -inline $lines {ndut *}] [lsearch -inline $lines {xdut *}] \
         [lrange $lines end-4 end-1] [llength [lsearch -all $lines {*/n}]]
-} -result {{ndut vdd vss vddo vsso inp vref iref range pd out tyrafe_model} {} {{.model tyrafe_model tyrafe} {+ gm1=4e-05} {+ cm=6e-12} .end} 0}
+} -result {{ndut vdd vss vddo vsso inp vref iref range pd chop out tyrafe_model} {} {{.model tyrafe_model tyrafe} {+ gm1=4e-05} {+ cm=6e-12} .end} 0}
 
 test deck-after {lines are added after the analysis that matches} -body {
     set lines [split [characterise::deck $bench /h /n -after {{^tran } {{wrdata step.txt v(out)}}}] \n]
@@ -170,6 +170,40 @@ test deck-no-instance {a model run of a bench with no xdut fails} -body {
 test deck-missing {a missing bench fails} -body {
     characterise::deck [file join $root tests cases no_such_bench.sp] /h /n
 } -returnCodes error -match glob -result {*no_such_bench*}
+
+# Decks of the model alone
+test model-deck-pins {the model and the testbed take chop between pd and out, held low by default} -body {
+    set lines [split [characterise::model_deck "T" /h {gm1 4e-05} "dc 0" 0 {op}] \n]
+    list [lsearch -inline $lines {ndut *}] [lsearch -inline $lines {+ vdd *}] [lsearch -inline $lines {vchop *}]
+} -result {{ndut vdd vss vddo vsso inp vref iref range pd chop out tyrafe_model} {+ vdd vss vddo vsso inp vref iref range pd chop out tyrafe_testbed} {vchop chop_level 0 0}}
+
+test model-deck-chop {a chop source given to the deck drives chop_level} -body {
+    set lines [split [characterise::model_deck "T" /h {gm1 4e-05} "dc 0" 1 {op} "pwl(0 0 1u 1)"] \n]
+    list [lsearch -inline $lines {vchop *}] [lsearch -inline $lines {vrange *}]
+} -result {{vchop chop_level 0 pwl(0 0 1u 1)} {vrange range_level 0 1}}
+
+test chop-deck-card {the chop run sets the offset on the card, gain 20, and toggles chop} -body {
+    set lines [split [characterise::chop_deck /h {gm1 4e-05 pair_offset 0} 9e-3] \n]
+    list [lsearch -all -inline $lines {+ pair_offset=*}] [lsearch -inline $lines {vrange *}] \
+        [string match {vchop chop_level 0 pwl(0 0 *u 0 * 1)} [lsearch -inline $lines {vchop *}]]
+} -result {{{+ pair_offset=9e-3}} {vrange range_level 0 1} 1}
+
+test chop-step-known {a 9 mV offset at gain 20 toggling OUT from 1.83 to 1.47 V is a 360 mV step} -body {
+    format %.3f [characterise::chop_step_mv [dict create out_chop_low_v 1.83 out_chop_high_v 1.47]]
+} -result 360.000
+
+test chop-step-both-orders {the step is a magnitude, whichever level is higher} -body {
+    list [format %.3f [characterise::chop_step_mv [dict create out_chop_low_v 1.47 out_chop_high_v 1.83]]] \
+        [format %.3f [characterise::chop_step_mv [dict create out_chop_low_v 1.65 out_chop_high_v 1.64]]]
+} -result {360.000 10.000}
+
+test chop-step-missing {a chop run that printed only one level fails} -body {
+    characterise::chop_step_mv [dict create out_chop_low_v 1.83]
+} -returnCodes error -match glob -result {*no value of out_chop_high_v*}
+
+test chop-step-garbled {a chop run whose output is garbled fails in the reader} -body {
+    characterise::chop_step_mv [measure::read_values "out_chop_low_v = 1.83\nout_chop_high_v = 1.4.7\n"]
+} -returnCodes error -match glob -result {*not a number*}
 
 # Lag fit against a stand-in for the model's loop run
 # The stand-in's margin is 80 deg less the lag's phase at 160 kHz, so the known answer for a

@@ -5,7 +5,7 @@
 .param gain=5
 
 vsupply supply 0 {vdd}
-xdut vdd vss vddo vsso inp vref iref range pd out tyrafe
+xdut vdd vss vddo vsso inp vref iref range pd chop out tyrafe
 rprobe xdut.gp 0 1
 
 .control
