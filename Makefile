@@ -65,12 +65,12 @@ clean:
 	rm -rf build spec
 
 # What the record's rows cannot say about their source
-SOURCE_NOTE := Source: each block that the configuration draws is simulated from its capacitance-only extraction, and the rest (tyrafe_bias, the wires between blocks) from its schematic. signoff prints "on the schematic" on these rows all the same; signoff/pending lists that as a tool row.
+SOURCE_NOTE := Source: tyrafe_input, tyrafe_output and tyrafe_feedback are simulated from their capacitance-only extraction and tyrafe_bias from its schematic, with estimated wire loads on the pins and, in the loop and noise benches, on the nets between the blocks. signoff labels each row "met on the schematic" because every bench of the whole channel holds tyrafe_bias, which has no layout key, and its note names that cell. The label stays until tyrafe_bias is drawn.
 
 # Short benches at the crossings of the locked corners, outside CI
 # Every run goes into doc/records/crossings.txt, misses too, and any miss fails the target.
 CROSSINGS := ss_cold_passives_low ff_hot_passives_high ss_cold_high_supply ff_hot_low_supply
-CROSSING_BENCHES := gain loop quiescent settle channel
+CROSSING_BENCHES := gain loop quiescent settle channel chop_offset chop_toggle
 BLOCK_BENCHES := tyrafe_input:input_block tyrafe_output:output_block tyrafe_feedback:feedback_block
 crossings:
 	tclsh scripts/record.tcl -note '$(SOURCE_NOTE)' doc/records/crossings.txt crossings \
@@ -86,7 +86,7 @@ mismatch:
 	  $(foreach bench,$(MISMATCH_BENCHES),"$(SIGNOFF) sim signoff/tyrafe.toml $(bench) --samples 30")
 
 # Extracted wiring of the nets that the loop budget names, into doc/records/wiring.txt
-WIRING_NETS := tyrafe_input:inn,gp,gn,fa,fb tyrafe_output:gp,gn,fa,fb tyrafe_feedback:inn,tap1,tap4
+WIRING_NETS := tyrafe_input:inn,gatea,gateb,gp,gn,fa,fb tyrafe_output:gp,gn,fa,fb tyrafe_feedback:inn,tap1,tap4
 wiring: layout
 	tclsh scripts/record.tcl doc/records/wiring.txt wiring \
 	  $(foreach pair,$(WIRING_NETS),$(foreach block,$(word 1,$(subst :, ,$(pair))),\
@@ -96,7 +96,7 @@ wiring: layout
 # The model's gain error against output level in each range at each corner, outside CI
 # The model bench characterises each corner first, and the sweep runs on the parameters it wrote.
 MODEL_CORNERS := tt ss_cold ff_hot
-MODEL_NOTE := Source: the Verilog-A model, on the parameters that the model bench characterised at each corner from the extracted core (tyrafe_input, tyrafe_output and tyrafe_feedback) with tyrafe_bias as a schematic. signoff prints "on the schematic" on the model rows all the same; signoff/pending lists that as a tool row.
+MODEL_NOTE := Source: the Verilog-A model, on the parameters that the model bench characterised at each corner from the extracted core (tyrafe_input, tyrafe_output and tyrafe_feedback) with tyrafe_bias as a schematic. signoff labels the model rows "met on the schematic" because the model bench lists tyrafe_bias, which has no layout key. The label stays until tyrafe_bias is drawn.
 linearity: model
 	tclsh scripts/record.tcl -note '$(MODEL_NOTE)' doc/records/linearity.txt linearity \
 	  "$(SIGNOFF) sim signoff/tyrafe.toml model --corner $(subst $(space),$(comma),$(MODEL_CORNERS))" \
