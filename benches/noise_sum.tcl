@@ -5,6 +5,18 @@ namespace eval noise {
     variable boltzmann 1.380649e-23
 }
 
+# One value as ngspice prints it, nan in any spelling read as nan
+proc noise::density {value what} {
+    set value [string tolower $value]
+    if {$value in {nan -nan +nan}} {
+        return nan
+    }
+    if {![string is double -strict $value]} {
+        error "$what: $value"
+    }
+    return $value
+}
+
 # Read "name = value" lines of an ngspice noise2 plot
 # Values may be nan, which ngspice prints for a negative spectral density.
 proc noise::parse_totals {text} {
@@ -17,13 +29,7 @@ proc noise::parse_totals {text} {
         if {![regexp {^(\S+)\s*=\s*(\S+)$} $line -> name value]} {
             error "unparsed noise line: $line"
         }
-        set value [string tolower $value]
-        if {$value in {nan -nan +nan}} {
-            set value nan
-        } elseif {![string is double -strict $value]} {
-            error "unparsed noise value for $name: $value"
-        }
-        dict set totals $name $value
+        dict set totals $name [density $value "unparsed noise value for $name"]
     }
     if {[dict size $totals] == 0} {
         error "no noise totals found"
@@ -187,6 +193,18 @@ proc noise::switch_blocks {log} {
     return $blocks
 }
 
+# MOSFETs of the cell that a top-level instance places, device -> nets
+proc noise::block_devices {block cells instances what} {
+    if {![dict exists $instances $block]} {
+        error "$what: no instance $block in the deck"
+    }
+    set cell [dict get $instances $block]
+    if {![dict exists $cells $cell]} {
+        error "$what: no cell $cell in the netlist"
+    }
+    return [dict get $cells $cell]
+}
+
 # Devices of a switch, found by their source and drain on the switch's two nets
 # The name is the two nets, such as inp_gatea. Drain and source may come in either order,
 # because the extraction does not keep them.
@@ -195,22 +213,15 @@ proc noise::switch_devices {name block cells instances} {
     if {[llength $nets] != 2 || "" in $nets} {
         error "switch $name is not named by two nets"
     }
-    if {![dict exists $instances $block]} {
-        error "switch $name: no instance $block in the deck"
-    }
-    set cell [dict get $instances $block]
-    if {![dict exists $cells $cell]} {
-        error "switch $name: no cell $cell in the netlist"
-    }
     set devices {}
-    dict for {device terminals} [dict get $cells $cell] {
+    dict for {device terminals} [block_devices $block $cells $instances "switch $name"] {
         set ends [lsort [list [lindex $terminals 0] [lindex $terminals 2]]]
         if {$ends eq [lsort $nets]} {
             lappend devices $block.$device
         }
     }
     if {[llength $devices] == 0} {
-        error "switch $name: no device of $block ($cell) between [join $nets { and }]"
+        error "switch $name: no device of $block ([dict get $instances $block]) between [join $nets { and }]"
     }
     return $devices
 }
@@ -226,6 +237,17 @@ proc noise::is_channel {name devices} {
         }
     }
     return 0
+}
+
+# Name of the switch term whose devices a noise term is the channel noise of, or ""
+proc noise::switch_owner {name terms} {
+    set owner {}
+    foreach term $terms {
+        if {[is_channel $name [lindex $term 3]]} {
+            set owner [lindex $term 0]
+        }
+    }
+    return $owner
 }
 
 # Input-referred mean square of one switch over the band
@@ -245,12 +267,7 @@ proc noise::input_total {totals terms kelvin band_hz} {
     set square 0.0
     set found [dict create]
     dict for {name value} [leaf_terms $totals] {
-        set owner {}
-        foreach term $terms {
-            if {[is_channel $name [lindex $term 3]]} {
-                set owner [lindex $term 0]
-            }
-        }
+        set owner [switch_owner $name $terms]
         if {$owner ne ""} {
             dict incr found $owner
             continue
@@ -313,13 +330,7 @@ proc noise::parse_raw {text} {
             error "raw point $point out of order"
         }
         foreach name $names value [lrange $words [expr {$base + 1}] [expr {$base + $count}]] {
-            set value [string tolower $value]
-            if {$value in {nan -nan +nan}} {
-                set value nan
-            } elseif {![string is double -strict $value]} {
-                error "unparsed raw value for $name: $value"
-            }
-            dict lappend vectors $name $value
+            dict lappend vectors $name [density $value "unparsed raw value for $name"]
         }
     }
     return $vectors
@@ -347,15 +358,8 @@ proc noise::parse_column {text frequencies} {
 # A device of the block counts when one of its terminals is on a chopped net and its gate is on
 # none of the chopper's own drive nets, so the switches stay out.
 proc noise::chopped_devices {block nets drives cells instances} {
-    if {![dict exists $instances $block]} {
-        error "chopped block $block is not placed in the deck"
-    }
-    set cell [dict get $instances $block]
-    if {![dict exists $cells $cell]} {
-        error "chopped block $block: no cell $cell in the netlist"
-    }
     set devices {}
-    dict for {device terminals} [dict get $cells $cell] {
+    dict for {device terminals} [block_devices $block $cells $instances "chopped block"] {
         if {[lindex $terminals 1] in $drives} {
             continue
         }
@@ -404,12 +408,7 @@ proc noise::split_spectra {spectra gain terms transfers chopped kelvin} {
     set rest_squares $chopped_squares
     set found [dict create]
     dict for {name values} [leaf_terms $spectra onoise] {
-        set owner {}
-        foreach term $terms {
-            if {[is_channel $name [lindex $term 3]]} {
-                set owner [lindex $term 0]
-            }
-        }
+        set owner [switch_owner $name $terms]
         if {$owner ne ""} {
             dict incr found $owner
             continue
