@@ -218,9 +218,12 @@ proc datasheet::parse_limits {text label {need_corners 1}} {
         if {[dict exists $specs $name]} {
             error "$label: row $name is given twice"
         }
-        foreach corner [dict get $spec corners] {
-            if {![dict exists $corners $corner]} {
-                error "$label: row $name names the corner $corner, which is not in the file"
+        # A configuration takes its corners from the limits file, which main checks its rows against
+        if {$need_corners || [dict size $corners] > 0} {
+            foreach corner [dict get $spec corners] {
+                if {![dict exists $corners $corner]} {
+                    error "$label: row $name names the corner $corner, which is not in the file"
+                }
             }
         }
         dict set specs $name $spec
@@ -452,6 +455,7 @@ proc datasheet::condition_words {at} {
             gain {lappend words "gain $value"}
             vdd {lappend words "$value V"}
             temp {lappend words "$value C"}
+            chop {lappend words [expr {$value ? "CHOP high" : "CHOP low"}]}
             default {lappend words "$key = $value"}
         }
     }
@@ -662,6 +666,11 @@ proc datasheet::main {values_path template_path output_path {run_note ""}} {
     dict for {name spec} [dict get $own specs] {
         if {[dict exists $limits specs $name]} {
             error "$config_path gives the row $name again"
+        }
+        foreach corner [dict get $spec corners] {
+            if {![dict exists $limits corners $corner]} {
+                error "$config_path: row $name names the corner $corner, which is not in $limits_path"
+            }
         }
         dict set limits specs $name $spec
     }

@@ -108,6 +108,29 @@ test limits-unread-line-fails {a line in a row that the reader can't parse fails
     datasheet::parse_limits "\[\[spec\]\]\nname = \"gain\"\nat = {gain = \[5,\n 20\]}\n" limits
 } -returnCodes error -result {limits line 3: unclosed array}
 
+test config-corners-read {a configuration's row may name corners, which its own file does not hold} -body {
+    set own [datasheet::parse_limits "\[\[spec\]\]\nname = \"chop\"\nfigure = \"chop.offset_uv\"\ncorners = \[\"tt\", \"ss_cold\"\]\nmax = 50\n" config 0]
+    dict get $own specs chop corners
+} -result {tt ss_cold}
+
+test limits-unknown-corner-fails {a limits file's row that names a corner it does not hold fails} -body {
+    datasheet::parse_limits "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 3.3\ntemp = 27\n\[\[spec\]\]\nname = \"chop\"\nfigure = \"chop.offset_uv\"\ncorners = \[\"warm\"\]\nmax = 50\n" limits
+} -returnCodes error -result {limits: row chop names the corner warm, which is not in the file}
+
+test config-unknown-corner-fails {a configuration's row that names a corner of no limits file fails in main} -setup {
+    set saved $datasheet::config_path
+    set config [file join $scratch unknown_corner.toml]
+    set channel [open $config w]
+    puts $channel "\[\[spec\]\]\nname = \"chop\"\nfigure = \"chop.offset_uv\"\ncorners = \[\"warm\"\]\nmax = 50"
+    close $channel
+    set datasheet::config_path $config
+} -body {
+    datasheet::main [file join $root tests cases datasheet_values.csv] [file join $root doc datasheet.md.in] \
+        [file join $scratch datasheet_unknown_corner.md] "no run"
+} -cleanup {
+    set datasheet::config_path $saved
+} -returnCodes error -result "$scratch/unknown_corner.toml: row chop names the corner warm, which is not in signoff/tyrafe.limits.toml"
+
 test csv-reader {quoted fields, doubled quotes and CRLF line ends are read} -body {
     set values [datasheet::parse_values "row,where,value,unit,netlist\r\ngain_error,\"tt, \"\"a\"\"\",1.5e-3,%,layout\r\n" case.csv]
     lmap key {row where value unit netlist} {dict get [lindex $values 0] $key}
@@ -116,6 +139,10 @@ test csv-reader {quoted fields, doubled quotes and CRLF line ends are read} -bod
 test place-reader {a place splits into corner, conditions and sample} -body {
     list [datasheet::parse_where "ss_cold vdd=3.0"] [datasheet::parse_where "tt sample 12"]
 } -result {{corner ss_cold at {vdd 3.0} sample {}} {corner tt at {} sample 12}}
+
+test condition-chop {a chop condition reads as the pin's level, with the other conditions kept} -body {
+    list [datasheet::condition_words {gain 20 chop 1}] [datasheet::condition_words {chop 0}]
+} -result {{gain 20, CHOP high} {CHOP low}}
 
 test pick-ascending {least, typical and greatest with tt in the middle, lines in rising order} -body {
     columns [lines_for \

@@ -125,6 +125,37 @@ test value-missing-name-fails {a name that was never printed fails and is named}
     measure::value [measure::read_values "gain = 1"] offset_mv
 } -returnCodes error -result {no value of offset_mv in the ngspice output}
 
+# Datasheet curve logs, as scripts/curves.tcl reads them
+# curves_step_run.log is the run log of the curve_step bench at tt on the schematic core.
+
+test values-curve-step-log {the captured curve_step log gives the figures that the curves read} -body {
+    set values [measure::read_values [measure_test::read_case curves_step_run.log]]
+    lmap name {rise_final fall_final rise_settling_us fall_settling_us settling_us discard_conversions} {
+        measure::value $values $name
+    }
+} -result {2.149439 1.150492 21.27171 21.1838 21.27171 2.0}
+
+test values-curve-post-log-last {a figure that the post step prints again is taken from the later log} -body {
+    set run [measure_test::read_case curves_step_run.log]
+    list [measure::value [measure::read_values "$run\nsettling_us = 30.5\n"] settling_us] \
+        [measure::value [measure::read_values "settling_us = 30.5\n$run"] settling_us]
+} -result {30.5 21.27171}
+
+test values-curve-log-garbled {a garbled figure in a curve log fails} -body {
+    set run [measure_test::read_case curves_step_run.log]
+    measure::read_values [string map {"rise_settling_us = 2.1271710000e+01" "rise_settling_us = 2.12717.10000e+01"} $run]
+} -returnCodes error -result {not a number in ngspice line: rise_settling_us = 2.12717.10000e+01}
+
+test values-curve-log-cut {a curve log cut before its print line has no settling figure} -body {
+    set run [measure_test::read_case curves_step_run.log]
+    measure::value [measure::read_values [string range $run 0 [string first rise_step_v $run]-1]] settling_us
+} -returnCodes error -result {no value of settling_us in the ngspice output}
+
+test values-curve-post-failed {a post step that reports a failure fails the figures of its run} -body {
+    set run [measure_test::read_case curves_step_run.log]
+    measure::read_values "$run\nnoise sum failed: no noise switches in the run log\n"
+} -returnCodes error -result {ngspice measurement failed: noise sum failed: no noise switches in the run log}
+
 # wrdata tables
 
 test columns-wrdata-table {a wrdata table reads as rows of doubles} -body {
