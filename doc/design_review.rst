@@ -117,7 +117,7 @@ signoff/tyrafe.toml`` at the tt, ss_cold and ff_hot corners, and for DR-12 onwar
      - serious
      - Each Miller capacitor is four 19.5 x 19.5 um units in the schematic (the same 1,521 um2),
        drawn as a 2 x 2 array in ``layout/tyrafe_output.tcl``. The schematic corners were run again
-       before drawing.
+       before drawing. CR-7 later shrank the units to 18.5 um.
      - ``signoff run signoff/tyrafe_output.toml``: LVS matches, 20 devices. Whole run on the
        extracted core with tyrafe_bias as a schematic: 77.5 deg at ss_cold (loop bench), 5.54 us at
        ff_hot (settle bench).
@@ -192,3 +192,91 @@ signoff/tyrafe.toml`` at the tt, ss_cold and ff_hot corners, and for DR-12 onwar
      - minor
      - The datasheet says that the model holds for the product's ADC load.
      - None beyond that statement.
+
+Chopped mode and drawn macro
+----------------------------
+
+CR-1 to CR-5 come from a review of the plan for the chopped input stage and the drawn macro,
+before either was built, with the same rules. CR-6 and CR-7 were found by the runs after the
+choppers were drawn, and each has a note in ``doc/failures/``. Their figures are from the capacitance-only
+extraction of tyrafe_input (with its choppers), tyrafe_output and tyrafe_feedback, with tyrafe_bias
+as a schematic. "Whole run" here means ``signoff run signoff/tyrafe.toml`` on the sources with the
+choppers, which ended in SIGNOFF PASS. The drawn macro is not built yet, so CR-3 and CR-5, and
+the LVS that CR-2 prepares for, have no run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 34 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CR-1
+     - The plan gave t_chop at most 20 us, but the gain-20 loop crosses at a quarter of the gain-5
+       crossover, so a 0.36 V toggle step needs about 21 us at tt, 23 us at ff_hot and 29 us at
+       fast, 105 C with high passives to come within 0.4 mV.
+     - serious
+     - t_chop is budgeted from the gain-20 time constant, at most 30 us at every corner and
+       crossing. The MCU toggles CHOP as a conversion starts and discards the conversions that end
+       before t_chop.
+     - chop_toggle, whole run: 17.9 to 22.4 us (ss_cold to ff_hot, both edges), against 30 us.
+       Crossings: 27.8 us at most, at ff_hot with high passives, after CR-7 (``make crossings``).
+   * - CR-2
+     - ``circuit/tyrafe.sp`` placed ``tyrafe_wires``, nine ideal capacitors, inside
+       ``.subckt tyrafe``. LVS of a drawn macro against that schematic can never match.
+     - blocking
+     - The pin loads (inp, vref, range, chop, out) are in ``tyrafe_testbed``. The loads on gp, gn,
+       fa, fb and inn are placed only by the loop and noise benches, which join the blocks
+       themselves. Decks that place ``tyrafe`` whole carry no estimate on those nets until the
+       macro's extraction measures them.
+     - The move alone, on the sources of 3a06acd without the choppers, moved the whole run's
+       figures at most in their fourth digit, except the model's settling agreement, 6.79% to
+       6.32% at ff_hot, because the model decks now see the testbed's 30 fF on out. Settling went
+       from 5.544 to 5.547 us at ff_hot. gain_error, phase_margin, swing, offset and noise did not
+       change in four digits (before: the clean-clone run of 2011ad7; after: a whole run of that
+       tree with only the move, SIGNOFF PASS). The README gives every figure that changed. LVS of
+       the macro has no run yet.
+   * - CR-3
+     - A device-derived cascode bias leaves the unit drains 0 V above saturation at ss_cold, and a
+       two-diode stack puts the mirror drains near 1 V against gn as low as 0.53 V.
+     - serious
+     - The level shifts stay resistive when tyrafe_bias is drawn, with a bias bench that prints
+       Vds - Vdsat of every cascoded mirror drain and fold source.
+     - Not built yet. tyrafe_bias is still a schematic.
+   * - CR-4
+     - With the choppers in, CH1's and CH3's on NMOS get negative channel noise from the kit, and
+       the noise sum, which took only tyrafe_feedback's gates as switches, stopped on them.
+     - serious
+     - The noise bench drives every on chopper path and the range gate with a probe current of its
+       own and prints its resistance and its transfer to the input. ``benches/noise_sum.tcl``
+       replaces each path's channel noise by 4kT/R times its transfer squared.
+     - noise, whole run, every corner and both CHOP phases for chop_noise: at tt each CH1 path
+       reads 965.9 ohm (0.40 uV rms), each CH2 path about 2.9 kohm with a 0.1 ohm transfer and
+       each CH3 path about 1.4 kohm with a 0.03 ohm transfer (under 0.0001 uV each).
+       ``tests/noise_sum.test``.
+   * - CR-5
+     - The macro's area plan of 25,000 um2 cannot hold the drawn blocks with a ring.
+     - serious
+     - Area plan at most 32,000 um2, ring and straps included.
+     - Not built yet. tyrafe_input now takes 4224.5 um2 (76.0 x 55.6 um) with its choppers.
+   * - CR-6
+     - With CH2 and CH3 at the cascodes' sources, as planned, the cascodes' mismatch stayed in the
+       chopped average: 41.0 uV at most over 30 seeds at tt, 95.5 uV at ff_hot, 102.9 uV at ff_hot
+       with 3.0 V. The plan had taken the cascodes' share as under 5 uV.
+     - serious
+     - CH2 and CH3 moved to the cascodes' drains, so each cascode swaps with the devices below it.
+       chop_offset_mismatch runs its 30 seeds at all three corners.
+     - chop_offset_mismatch, whole run: at most 2.3 uV at tt, 1.3 uV at ss_cold and 5.3 uV at
+       ff_hot over 30 seeds each.
+   * - CR-7
+     - t_chop read 30.55 us at ff_hot with high passives against the plan's 30 us (CR-1), because
+       the gain-20 loop's time constant there is about 4.1 us.
+     - serious
+     - The Miller capacitors shrank from 19.5 to 18.5 um units (about 10%), which the gain-5 loop
+       affords with its 75 deg of margin.
+     - chop_toggle, whole run: 22.4 us at most (ff_hot), against 24.9 us in the whole run before
+       the shrink.
+       Crossings: 27.8 us at ff_hot with high passives, against 30.55 us before (``make
+       crossings``).
