@@ -56,10 +56,12 @@ pending:
 # Datasheet from the values that the whole run leaves in its folder
 # Override DATASHEET_RUN with the run that wrote them, since the datasheet names it beside every figure.
 DATASHEET_RUN ?= the whole run signoff run signoff/tyrafe.toml in the project root
+# Pass the note through the environment, so that the shell never runs a command quoted in it
+export DATASHEET_RUN
 DATASHEET_VALUES ?= build/signoff/tyrafe/spec/values.csv
 .PHONY: datasheet
 datasheet:
-	tclsh scripts/datasheet.tcl $(DATASHEET_VALUES) doc/datasheet.md.in doc/datasheet.md "$(DATASHEET_RUN)"
+	tclsh scripts/datasheet.tcl $(DATASHEET_VALUES) doc/datasheet.md.in doc/datasheet.md "$$DATASHEET_RUN"
 
 clean:
 	rm -rf build spec

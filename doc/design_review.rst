@@ -200,8 +200,9 @@ CR-1 to CR-5 come from a review of the plan for the chopped input stage and the 
 before either was built, with the same rules. CR-6 and CR-7 were found by the runs after the
 choppers were drawn, and each has a note in ``doc/failures/``. Their figures are from the capacitance-only
 extraction of tyrafe_input (with its choppers), tyrafe_output and tyrafe_feedback, with tyrafe_bias
-as a schematic. "Whole run" here means ``signoff run signoff/tyrafe.toml`` on the sources with the
-choppers, which ended in SIGNOFF PASS. The drawn macro is not built yet, so CR-3 and CR-5, and
+as a schematic. "Whole run" here means ``signoff run signoff/tyrafe.toml`` as ``.ci/run`` made it on a
+clean clone of commit 9ae72e6, which ended in SIGNOFF PASS. Figures from before a fix
+name their own run. The drawn macro is not built yet, so CR-3 and CR-5, and
 the LVS that CR-2 prepares for, have no run.
 
 .. list-table::

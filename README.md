@@ -44,7 +44,7 @@ CH1 and CH2 together keep the signal's polarity through the pair, while the offs
 
 ## Results
 
-Every figure below is from the whole run `signoff run signoff/tyrafe.toml` on these sources, which ended in SIGNOFF PASS, at the tt, ss_cold and ff_hot corners of the limits file. In that run tyrafe_input, tyrafe_output and tyrafe_feedback are simulated from the capacitance-only extraction of their drawn layout and tyrafe_bias from its schematic, with estimated wire loads on the pins and, in the loop and noise benches, on the runs between the blocks (see Layout), so every transistor figure reads "extracted core, bias schematic". signoff labels every row "met on the schematic", because every bench of the whole channel holds tyrafe_bias, which has no layout key, and its note names that cell. The label stays until tyrafe_bias is drawn. The model rows run the Verilog-A model on parameters that the model bench characterised from the same netlists at the same corner. The worst corner is named.
+Every figure below is from the whole run `signoff run signoff/tyrafe.toml` that `.ci/run` made on a clean clone of the sources of commit 9ae72e6, which ended in SIGNOFF PASS, at the tt, ss_cold and ff_hot corners of the limits file. In that run tyrafe_input, tyrafe_output and tyrafe_feedback are simulated from the capacitance-only extraction of their drawn layout and tyrafe_bias from its schematic, with estimated wire loads on the pins and, in the loop and noise benches, on the runs between the blocks (see Layout), so every transistor figure reads "extracted core, bias schematic". signoff labels every row "met on the schematic", because every bench of the whole channel holds tyrafe_bias, which has no layout key, and its note names that cell. The label stays until tyrafe_bias is drawn. The model rows run the Verilog-A model on parameters that the model bench characterised from the same netlists at the same corner. The worst corner is named.
 
 | Row | Limit | Worst value | Where | Source |
 |---|---|---|---|---|
@@ -87,13 +87,13 @@ The plot is the channel bench at tt on the extracted core (`make plots`, which n
 
 The noise figures are estimates from .noise. The kit gives a fully-on nfet_g5v0d10v5 negative channel noise, so the noise bench drives every on switch (the range gate and, in each CHOP phase, the on paths of CH1, CH2 and CH3) with a probe current of its own, reads its on-resistance R and its transfer to the input, and replaces its channel noise with 4kT/R times that transfer squared (CR-4 in the design review). At tt each CH1 path reads 966 ohm and adds 0.40 uV rms, and the CH2 and CH3 paths, in series with the cascodes' current, reach the input through under 0.5 ohm and add nothing visible. chop_noise weights the densities for two conversions 40 us apart, one in each phase: the devices that the choppers modulate by sin^2(pi f T) and the rest by cos^2(pi f T). The flicker noise of the pair, which dominates a single conversion, then largely cancels, and the average reads 5.35 uV rms at tt against 15.0 uV for one conversion and 14.1 uV for the average of two unchopped conversions.
 
-Each drawn block also has its own configuration, whose row is judged on that block's extraction alone, loaded by its neighbours as schematics. Its figures below are from `signoff run` on each configuration on these sources.
+Each drawn block also has its own configuration, whose row is judged on that block's extraction alone, loaded by its neighbours as schematics. Its figures below are from the same CI run.
 
 | Configuration | Row | Limit | Worst value | Where |
 |---|---|---|---|---|
 | `signoff/tyrafe_input.toml` | First-stage DC gain, pair to gp and gn, tyrafe_output as load, CHOP low and high | at least 70 dB | 72.9 dB | ff_hot, either level |
 | `signoff/tyrafe_output.toml` | Current that OUT sinks and sources 200 mV from each rail, 3.0 V | at least 130 uA | 3559 uA | ff_hot |
-| `signoff/tyrafe_feedback.toml` | Tap ratio against 1/5 and 1/20 | within 0.05% | -0.00013% | ss_cold, gain 5 |
+| `signoff/tyrafe_feedback.toml` | Tap ratio against 1/5 and 1/20 | within 0.05% | -0.00016% | ss_cold, gain 5 |
 
 `make mismatch` runs gain (both ranges), quiescent and loop over 30 fixed-seed samples at tt and writes each figure's range and sigma to `doc/records/mismatch.txt`. `make crossings` runs the short benches, chop_offset (with its 30 seeds) and chop_toggle among them, and the three block benches at the four crossings of the locked corners (slow and cold with low passives, fast and hot with high passives, and each with the other supply) and writes `doc/records/crossings.txt`. Both run outside CI on the extracted core, and both records are committed with every miss in them. The records of these sources come from one run of each target. In the crossings record all 40 runs pass. The tightest figures there are 74.3 deg of phase margin at ss_cold with low passives, and 6.20 us of settling, 71.3 dB of first-stage gain and 27.8 us of t_chop at ff_hot with high passives. The chopped average's offset reaches 8.3 uV over 30 seeds there. In the mismatch record gain_error spans -0.116% to 0.100% (sigma 0.050%), the output-stage idle current 9.13 to 11.80 uA (sigma 0.59 uA) and the phase margin 76.9 to 78.1 deg (sigma 0.26 deg).
 
@@ -112,7 +112,7 @@ Each drawn block also has its own configuration, whose row is judged on that blo
 
 The model bench, `model/characterise.tcl`, is a command bench that lists the four blocks. At each corner it runs the block benches and the loop bench on the netlist that signoff hands it (the extracted core and the bias schematic), writes `parameters.txt` into its run folder, and then runs the settle bench on the transistors and on the model and the gain and channel benches and a 1 kHz sine on the model. It prints settling_error_pct for each edge, model_gain_error_pct and model_function_error_pct for each range and thd_db. The rows model_gain_error and model_function are the project's own. They hold the model to the specification's 1%, so that a circuit slip that the characterisation carries into the model shows in a figure of the model.
 
-The model bench wrote these parameters in the same run:
+The model bench wrote these parameters in the same CI run:
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -132,7 +132,7 @@ Under the planted fault `tests/faults/gain5_tap_slip.patch` the gain-5 tap moves
 
 ## Datasheet
 
-`doc/datasheet.md` is the user guide: pins, application circuit, operating modes, the chopped mode, the electrical characteristics over the corners, the curves, the timing that an ADC user needs and the model. `make datasheet` writes it from its template, `doc/datasheet.md.in`, and the values of a whole run. The committed copy was written from the run named above.
+`doc/datasheet.md` is the user guide: pins, application circuit, operating modes, the chopped mode, the electrical characteristics over the corners, the curves, the timing that an ADC user needs and the model. `make datasheet` writes it from its template, `doc/datasheet.md.in`, and the values of a whole run. The committed copy was written from the CI run named above.
 
 ## Layout
 
@@ -144,7 +144,7 @@ tyrafe_input, tyrafe_output and tyrafe_feedback are drawn by one Magic Tcl scrip
 | tyrafe_output | 89.1 x 72.0 um | 6413.8 um2 | 613.9 fF | gp 195.5, gn 177.5, fa 11.7, fb 10.6 fF |
 | tyrafe_feedback | 94.4 x 92.9 um | 8768.9 um2 | 118.5 fF | inn 14.6, tap1 8.6, tap4 8.9 fF |
 
-Areas and total wiring are from `signoff run` on each block's configuration, and the net figures from `make wiring` (`doc/records/wiring.txt`), both on the capacitance-only extraction of these sources. The plan allows 30 fF on inn, 60 fF on each of gp and gn, 20 fF on each of fa and fb, and 10 fF on each tap. inn now reaches the pair only through CH1, and the pair's gates sit on gatea and gateb, about 30 fF each, behind CH1's 1 kohm. gp and gn miss the plan in tyrafe_output, because Magic reads the metal4 over each generated MIM unit as coupling to its bottom plate on out. That part lies in parallel with the Miller capacitors, and the rows above are met with it, but the miss stays in `signoff/pending` (see `doc/failures/miller_plate_coupling.rst`). fb misses it too: in tyrafe_input it is the summing mirror's gate net. The mirror was redrawn with 16 fingers of 12 um instead of 32 of 6 um when the choppers went in, the fix that its note named, and fb fell from 46.4 to 33.2 fF, mostly the field poly of the gates to the substrate and their edges' fringe, beside 1.2 pF of gate (see `doc/failures/mirror_gate_wiring.rst`, seven attempts). fb reads 43.8 fF over both blocks and stays in `signoff/pending`. fa reads 16.3 fF over both.
+Areas and total wiring are from `signoff run` on each block's configuration in the same CI run, and the net figures from `make wiring` (`doc/records/wiring.txt`), both on the capacitance-only extraction. The plan allows 30 fF on inn, 60 fF on each of gp and gn, 20 fF on each of fa and fb, and 10 fF on each tap. inn now reaches the pair only through CH1, and the pair's gates sit on gatea and gateb, about 30 fF each, behind CH1's 1 kohm. gp and gn miss the plan in tyrafe_output, because Magic reads the metal4 over each generated MIM unit as coupling to its bottom plate on out. That part lies in parallel with the Miller capacitors, and the rows above are met with it, but the miss stays in `signoff/pending` (see `doc/failures/miller_plate_coupling.rst`). fb misses it too: in tyrafe_input it is the summing mirror's gate net. The mirror was redrawn with 16 fingers of 12 um instead of 32 of 6 um when the choppers went in, the fix that its note named, and fb fell from 46.4 to 33.2 fF, mostly the field poly of the gates to the substrate and their edges' fringe, beside 1.2 pF of gate (see `doc/failures/mirror_gate_wiring.rst`, seven attempts). fb reads 43.8 fF over both blocks and stays in `signoff/pending`. fa reads 16.3 fF over both.
 
 No layout joins the blocks yet. The estimated wire loads between them used to sit inside `.subckt tyrafe` as ideal capacitors, which a drawn top level could never match in LVS, so they moved out (CR-2 in the design review). The pin loads (20 fF on inp, 30 fF on each of vref, range, chop and out) are in the testbed, and the loads on the nets between blocks (5 fF on each of gp, gn, fa and fb, 10 fF on inn) are placed only by the loop and noise benches, which join the blocks themselves. Benches that place `tyrafe` whole carry no estimate on those nets until the macro's extraction measures them. The move alone, on the sources of 3a06acd without the choppers, changed these figures of the whole run against the clean-clone run of 2011ad7 (after: a whole run of that tree with only the move, SIGNOFF PASS, extracted core, bias schematic):
 
@@ -185,7 +185,7 @@ Run the tests (the tcltest suite, the layout and the model from source, then `si
 
     make test
 
-`.ci/run` installs what it needs and runs `make test`. On a clean clone of 2011ad7 it took 9 min 21 s on 8 cores (`make test` 558 s), and on a clean clone of dee88d7, whose later changes touch no circuit, 7 min 43 s (`make test` 461 s), with every value of the whole run identical and every configuration in SIGNOFF PASS. Most of the time goes into the whole channel's run, where the swing bench's DC sweep needs gmin stepping at nearly every point and the two planted circuit faults rerun their rows at every corner.
+`.ci/run` installs what it needs and runs `make test`. On a clean clone of 9ae72e6 it took 8 min 53 s on 8 cores (`make test` 530 s), with every configuration in SIGNOFF PASS and every value of the whole run identical to the run on the working tree before the commit. Most of the time goes into the whole channel's run, where the swing bench's DC sweep needs gmin stepping at nearly every point, chop_offset runs 30 seeds at each corner, and the three planted faults of the channel rerun their rows at every corner.
 
 Outside CI, `make linearity` records the model's gain error against output level (`doc/records/linearity.txt`), `make plots` draws the datasheet's curves (it needs gnuplot), and `make datasheet` writes `doc/datasheet.md` from a whole run's values. `make crossings`, `make mismatch` and `make wiring` write the other records in `doc/records/`.
 
