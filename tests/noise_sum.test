@@ -27,7 +27,48 @@ set switch_term [list mid_out 1000.0 1000.0 xswitch]
 # Kept: the pair unit (3 and 2 uV), the string unit (1 uV), the fold switch's flicker (20 nV).
 # Replaced: two CH1 paths of 1 kohm and the range gate of 250 ohm as 4kTR, and the fold switch
 # as 4kT/R times its 20 ohm transfer squared.
-set run_folder [file join $root tests cases noise_run]
+set case_folder [file join $root tests cases noise_run]
+set run_folder [file join $root build noise_sum_test noise_run]
+
+# Write the case's densities as the ASCII raw file that ngspice's write gives
+proc write_raw {table path} {
+    set vectors {}
+    foreach line [split [noise::read_file $table] \n] {
+        if {[string trim $line] eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        lappend vectors [regexp -all -inline {\S+} $line]
+    }
+    set points [expr {[llength [lindex $vectors 0]] - 1}]
+    set text "Title: * made-up noise1 densities for the noise-sum tests\nDate: none\n"
+    append text "Plotname: Noise Spectral Density Curves\nFlags: real\n"
+    append text "No. Variables: [llength $vectors]\nNo. Points: $points\nVariables:\n"
+    set index 0
+    foreach vector $vectors {
+        set kind [expr {$index == 0 ? "frequency grid=3" : "voltage-density"}]
+        append text "\t$index\t[lindex $vector 0]\t$kind\n"
+        incr index
+    }
+    append text "Values:\n"
+    for {set point 0} {$point < $points} {incr point} {
+        append text " $point"
+        foreach vector $vectors {
+            append text "\t[lindex $vector [expr {$point + 1}]]\n"
+        }
+        append text "\n"
+    }
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Copy the case folder to scratch and add its raw file
+puts "noise_sum.test: writing the case folder into $run_folder"
+file delete -force $run_folder
+file mkdir [file dirname $run_folder]
+file copy $case_folder $run_folder
+file delete [file join $run_folder spectra.txt]
+write_raw [file join $case_folder spectra.txt] [file join $run_folder noise_spectra.raw]
 set four_kt_band [expr {4.0 * 1.380649e-23 * 300.0 * 10000.0}]
 set run_v [expr {sqrt(9e-12 + 4e-12 + 1e-12 + 4e-16 + $four_kt_band * (2250.0 + 400.0 / 2000.0))}]
 

@@ -34,11 +34,13 @@ PD high powers the channel down. Every mirror gate is pulled to its off rail, gp
 
 A bridge reading that must hold to tens of microvolts uses the chopped mode. Three choppers inside tyrafe_input are switched by CHOP and by chopb from a small inverter beside them:
 
-| Chopper | Where | Devices |
-|---|---|---|
-| CH1 | between inp, inn and the A and B pair gates, straight with CHOP low and crossed with CHOP high | transmission gates, NMOS 6/0.55 um and PMOS 12/0.55 um, under 1 kohm |
-| CH2 | between the PMOS cascodes' drains and fa and gp | PMOS 4/0.5 um, about 2.9 kohm in series with a cascode's 2 uA |
-| CH3 | between the NMOS cascodes' drains and fb and gn | NMOS 2/0.5 um, about 1.4 kohm in series with a cascode's 2 uA |
+| Chopper | Where | Devices | On-resistance, tt to worst corner |
+|---|---|---|---|
+| CH1 | between inp, inn and the A and B pair gates, straight with CHOP low and crossed with CHOP high | transmission gates, NMOS 6/0.55 um and PMOS 12/0.55 um | 966 ohm, 1.79 kohm at ss_cold |
+| CH2 | between the PMOS cascodes' drains and fa and gp, in series with a cascode's 2 uA | PMOS 4/0.5 um | 2.88 kohm, 4.56 kohm at ss_cold |
+| CH3 | between the NMOS cascodes' drains and fb and gn, in series with a cascode's 2 uA | NMOS 2/0.5 um | 1.44 kohm, 1.53 kohm at ss_cold |
+
+The on-resistances are those that the noise bench's probes measure in the CI run named under Results, on the extracted core.
 
 CH1 and CH2 together keep the signal's polarity through the pair, while the offset of the pair, the fold sources and the PMOS cascodes, which sit between them, changes sign with CHOP. CH3 swaps which mirror device and cascode form the diode, so their mismatch changes sign too. The plan put CH2 and CH3 at the cascodes' sources, which left the cascodes' mismatch in the average, up to 95.5 uV over 30 seeds at ff_hot on the extracted core, so both moved to the drains (`doc/failures/chop_cascode_offset.rst`). What does not chop is the output stage, divided by the first-stage gain. The MCU converts with CHOP low, toggles CHOP once that sample is taken, discards the conversions whose track phase starts within t_chop of the toggle, converts with CHOP high and averages the two results (see the datasheet). The IP needs no clock for this.
 
@@ -144,7 +146,7 @@ tyrafe_input, tyrafe_output and tyrafe_feedback are drawn by one Magic Tcl scrip
 | tyrafe_output | 89.1 x 72.0 um | 6413.8 um2 | 613.9 fF | gp 195.5, gn 177.5, fa 11.7, fb 10.6 fF |
 | tyrafe_feedback | 94.4 x 92.9 um | 8768.9 um2 | 118.5 fF | inn 14.6, tap1 8.6, tap4 8.9 fF |
 
-Areas and total wiring are from `signoff run` on each block's configuration in the same CI run, and the net figures from `make wiring` (`doc/records/wiring.txt`), both on the capacitance-only extraction. The plan allows 30 fF on inn, 60 fF on each of gp and gn, 20 fF on each of fa and fb, and 10 fF on each tap. inn now reaches the pair only through CH1, and the pair's gates sit on gatea and gateb, about 30 fF each, behind CH1's 1 kohm. gp and gn miss the plan in tyrafe_output, because Magic reads the metal4 over each generated MIM unit as coupling to its bottom plate on out. That part lies in parallel with the Miller capacitors, and the rows above are met with it, but the miss stays in `signoff/pending` (see `doc/failures/miller_plate_coupling.rst`). fb misses it too: in tyrafe_input it is the summing mirror's gate net. The mirror was redrawn with 16 fingers of 12 um instead of 32 of 6 um when the choppers went in, the fix that its note named, and fb fell from 46.4 to 33.2 fF, mostly the field poly of the gates to the substrate and their edges' fringe, beside 1.2 pF of gate (see `doc/failures/mirror_gate_wiring.rst`, seven attempts). fb reads 43.8 fF over both blocks and stays in `signoff/pending`. fa reads 16.3 fF over both.
+Areas and total wiring are from `signoff run` on each block's configuration in the same CI run, and the net figures from `make wiring` (`doc/records/wiring.txt`), both on the capacitance-only extraction. The plan allows 30 fF on inn, 60 fF on each of gp and gn, 20 fF on each of fa and fb, and 10 fF on each tap. inn now reaches the pair only through CH1, and the pair's gates sit on gatea and gateb, about 30 fF each, behind CH1's on-resistance (966 ohm at tt). gp and gn miss the plan in tyrafe_output, because Magic reads the metal4 over each generated MIM unit as coupling to its bottom plate on out. That part lies in parallel with the Miller capacitors, and the rows above are met with it, but the miss stays in `signoff/pending` (see `doc/failures/miller_plate_coupling.rst`). fb misses it too: in tyrafe_input it is the summing mirror's gate net. The mirror was redrawn with 16 fingers of 12 um instead of 32 of 6 um when the choppers went in, the fix that its note named, and fb fell from 46.4 to 33.2 fF, mostly the field poly of the gates to the substrate and their edges' fringe, beside 1.2 pF of gate (see `doc/failures/mirror_gate_wiring.rst`, seven attempts). fb reads 43.8 fF over both blocks and stays in `signoff/pending`. fa reads 16.3 fF over both.
 
 No layout joins the blocks yet. The estimated wire loads between them used to sit inside `.subckt tyrafe` as ideal capacitors, which a drawn top level could never match in LVS, so they moved out (CR-2 in the design review). The pin loads (20 fF on inp, 30 fF on each of vref, range, chop and out) are in the testbed, and the loads on the nets between blocks (5 fF on each of gp, gn, fa and fb, 10 fF on inn) are placed only by the loop and noise benches, which join the blocks themselves. Benches that place `tyrafe` whole carry no estimate on those nets until the macro's extraction measures them. The move alone, on the sources of 3a06acd without the choppers, changed these figures of the whole run against the clean-clone run of 2011ad7 (after: a whole run of that tree with only the move, SIGNOFF PASS, extracted core, bias schematic):
 
