@@ -12,11 +12,14 @@ comma := ,
 space := $(subst ,, )
 
 # Drawn blocks, from their Magic scripts
-LAYOUT_BLOCKS := tyrafe_input tyrafe_output tyrafe_feedback
+LAYOUT_BLOCKS := tyrafe_bias tyrafe_input tyrafe_output tyrafe_feedback
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: $(LAYOUT_BLOCKS:%=build/layout/%.gds)
+layout: $(LAYOUT_BLOCKS:%=build/layout/%.gds) build/layout/tyrafe.gds
+
+# The macro reads the drawn blocks' GDS, and Magic writes its LEF beside it
+build/layout/tyrafe.gds: $(LAYOUT_BLOCKS:%=build/layout/%.gds)
 
 # Run Magic inside build/layout, so that nothing it leaves lands in the sources
 build/layout/%.gds: layout/%.tcl layout/draw.tcl
@@ -67,13 +70,13 @@ clean:
 	rm -rf build spec
 
 # What the record's rows cannot say about their source
-SOURCE_NOTE := Source: tyrafe_input, tyrafe_output and tyrafe_feedback are simulated from their capacitance-only extraction and tyrafe_bias from its schematic, with estimated wire loads on the pins and, in the loop and noise benches, on the nets between the blocks. signoff labels each row "met on the schematic" because every bench of the whole channel holds tyrafe_bias, which has no layout key, and its note names that cell. The label stays until tyrafe_bias is drawn.
+SOURCE_NOTE := Source: tyrafe_bias, tyrafe_input, tyrafe_output and tyrafe_feedback are simulated from their capacitance-only extraction, with estimated wire loads on the pins and, in the loop and noise benches, the wiring between the blocks as extracted from the macro.
 
 # Short benches at the crossings of the locked corners, outside CI
 # Every run goes into doc/records/crossings.txt, misses too, and any miss fails the target.
 CROSSINGS := ss_cold_passives_low ff_hot_passives_high ss_cold_high_supply ff_hot_low_supply
-CROSSING_BENCHES := gain loop quiescent settle channel chop_offset chop_toggle
-BLOCK_BENCHES := tyrafe_input:input_block tyrafe_output:output_block tyrafe_feedback:feedback_block
+CROSSING_BENCHES := gain loop quiescent settle channel chop_offset chop_toggle pd_current
+BLOCK_BENCHES := tyrafe_bias:bias tyrafe_input:input_block tyrafe_output:output_block tyrafe_feedback:feedback_block
 crossings:
 	tclsh scripts/record.tcl -note '$(SOURCE_NOTE)' doc/records/crossings.txt crossings \
 	  $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),\
@@ -98,7 +101,7 @@ wiring: layout
 # The model's gain error against output level in each range at each corner, outside CI
 # The model bench characterises each corner first, and the sweep runs on the parameters it wrote.
 MODEL_CORNERS := tt ss_cold ff_hot
-MODEL_NOTE := Source: the Verilog-A model, on the parameters that the model bench characterised at each corner from the extracted core (tyrafe_input, tyrafe_output and tyrafe_feedback) with tyrafe_bias as a schematic. signoff labels the model rows "met on the schematic" because the model bench lists tyrafe_bias, which has no layout key. The label stays until tyrafe_bias is drawn.
+MODEL_NOTE := Source: the Verilog-A model, on the parameters that the model bench characterised at each corner from the capacitance-only extraction of the four drawn blocks.
 linearity: model
 	tclsh scripts/record.tcl -note '$(MODEL_NOTE)' doc/records/linearity.txt linearity \
 	  "$(SIGNOFF) sim signoff/tyrafe.toml model --corner $(subst $(space),$(comma),$(MODEL_CORNERS))" \

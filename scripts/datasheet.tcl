@@ -6,7 +6,7 @@ namespace eval datasheet {
     variable limits_path signoff/tyrafe.limits.toml
     variable config_path signoff/tyrafe.toml
     variable header {row where value unit netlist}
-    variable netlist_sources {layout "extracted core, bias schematic" schematic schematic}
+    variable netlist_sources {layout "extracted blocks" schematic schematic}
     variable model_sources {
         model_agreement "model against transistors"
         model_gain_error model
@@ -656,7 +656,6 @@ proc datasheet::main {values_path template_path output_path {run_note ""}} {
     variable root
     variable limits_path
     variable config_path
-    variable netlist_sources
     set limits [parse_limits [read_file [file join $root $limits_path]] $limits_path]
     puts "datasheet: [dict size [dict get $limits specs]] rows and [dict size [dict get $limits corners]] corners in $limits_path"
 
@@ -675,14 +674,6 @@ proc datasheet::main {values_path template_path output_path {run_note ""}} {
         dict set limits specs $name $spec
     }
     puts "datasheet: [dict size [dict get $own specs]] rows of the project's own in $config_path"
-
-    # Name the source of the transistor rows from the configuration
-    # signoff writes "schematic" for a bench whenever one of its cells has no layout, and tyrafe_bias
-    # has none, so in a configuration that extracts drawn blocks that word stands for the extracted core.
-    set drawn [regexp -all {(?m)^parasitics = "c"} $config_text]
-    if {$drawn > 0} {
-        dict set netlist_sources schematic "extracted core, bias schematic"
-    }
 
     set values [parse_values [read_file $values_path] $values_path]
     set grouped [check_values $limits $values $values_path]

@@ -194,7 +194,7 @@ test source-mapping {netlists map to their words, and the model rows to the mode
         [columns $lines gain_error "tt at gain 20 (not measured at ss_cold)" source] \
         [columns $lines model_agreement "tt (not measured at ss_cold)" source] \
         [columns $lines thd "tt (not measured at ss_cold)" source]
-} -result {{{extracted core, bias schematic}} schematic {{model against transistors}} model}
+} -result {{{extracted blocks}} schematic {{model against transistors}} model}
 
 test source-unmeasured-model {a model row with no value still names the model} -body {
     columns [lines_for "settling,tt,5,us,layout"] thd "tt, ss_cold" typ source
