@@ -90,13 +90,18 @@ mismatch:
 	tclsh scripts/record.tcl -note '$(SOURCE_NOTE)' doc/records/mismatch.txt mismatch \
 	  $(foreach bench,$(MISMATCH_BENCHES),"$(SIGNOFF) sim signoff/tyrafe.toml $(bench) --samples 30")
 
-# Extracted wiring of the nets that the loop budget names, into doc/records/wiring.txt
-WIRING_NETS := tyrafe_input:inn,gatea,gateb,gp,gn,fa,fb tyrafe_output:gp,gn,fa,fb tyrafe_feedback:inn,tap1,tap4
+# Extracted wiring of the nets that the loop budget names, and of the nets between the blocks in the macro,
+# into doc/records/wiring.txt
+# Each entry is configuration:cell:nets.
+BIAS_NETS := ntail,ncas,pfold,pcas,iabp,iabn,pdb
+WIRING_NETS := tyrafe_bias:tyrafe_bias:$(BIAS_NETS) tyrafe_input:tyrafe_input:inn,gatea,gateb,gp,gn,fa,fb,ntail,ncas,pfold,pcas \
+  tyrafe_output:tyrafe_output:gp,gn,fa,fb,iabp,iabn,pdb tyrafe_feedback:tyrafe_feedback:inn,tap1,tap4 \
+  tyrafe_macro:tyrafe:inn,gp,gn,fa,fb,$(BIAS_NETS)
 wiring: layout
 	tclsh scripts/record.tcl doc/records/wiring.txt wiring \
-	  $(foreach pair,$(WIRING_NETS),$(foreach block,$(word 1,$(subst :, ,$(pair))),\
-	    "$(SIGNOFF) extract signoff/$(block).toml $(block)" \
-	    "tclsh scripts/net_wiring.tcl build/extracted/$(block).spice $(subst $(comma), ,$(word 2,$(subst :, ,$(pair))))"))
+	  $(foreach entry,$(WIRING_NETS),\
+	    "$(SIGNOFF) extract signoff/$(word 1,$(subst :, ,$(entry))).toml $(word 2,$(subst :, ,$(entry)))" \
+	    "tclsh scripts/net_wiring.tcl build/extracted/$(word 2,$(subst :, ,$(entry))).spice $(subst $(comma), ,$(word 3,$(subst :, ,$(entry))))")
 
 # The model's gain error against output level in each range at each corner, outside CI
 # The model bench characterises each corner first, and the sweep runs on the parameters it wrote.

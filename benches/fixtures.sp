@@ -58,15 +58,20 @@ cw_chop chop 0 30f
 cw_out out 0 30f
 .ends tyrafe_testbed
 
-* Estimated wire loads between the blocks, for decks that join the blocks themselves
-* The drawn blocks' extraction holds only their own wiring, and no layout joins them yet.
-* A deck that places tyrafe whole cannot reach these nets, so it runs without them.
-.subckt tyrafe_inner_wires vss inn fa fb gp gn
-* tyrafe_input and tyrafe_output face each other across gp, gn, fa and fb, about 50 um each
-cw_gp gp vss 5f
-cw_gn gn vss 5f
-cw_fa fa vss 5f
-cw_fb fb vss 5f
-* inn from the feedback gates to the pair, about 100 um
-cw_inn inn vss 10f
+* Wiring between the blocks, for decks that join the blocks themselves
+* Each value is the macro's extracted capacitance on the net less that of the blocks' own extraction
+* (make wiring, doc/records/wiring.txt). A deck that places tyrafe whole cannot reach these nets.
+.subckt tyrafe_inner_wires vss inn fa fb gp gn ntail ncas pfold pcas iabp iabn pdb
+cw_gp gp vss 5.3f
+cw_gn gn vss 8.9f
+cw_fa fa vss 3.2f
+cw_fb fb vss 9.1f
+cw_inn inn vss 5.2f
+cw_ntail ntail vss 19.5f
+cw_ncas ncas vss 21.7f
+cw_pfold pfold vss 12.0f
+cw_pcas pcas vss 14.3f
+cw_iabp iabp vss 11.1f
+cw_iabn iabn vss 8.8f
+cw_pdb pdb vss 8.5f
 .ends tyrafe_inner_wires

@@ -17,7 +17,7 @@ xbias vdd vss iref pd pdb ntail ncas pfold pcas iabp iabn tyrafe_bias
 xinput vdd vss inp inn chop ntail ncas pfold pcas fa fb gp gn tyrafe_input
 xoutput vdd vss vddo vsso fa fb gp gn iabp iabn pd pdb out tyrafe_output
 xfeedback vdd vss loop_return vref inn range tyrafe_feedback
-xwires vss inn fa fb gp gn tyrafe_inner_wires
+xwires vss inn fa fb gp gn ntail ncas pfold pcas iabp iabn pdb tyrafe_inner_wires
 
 * Middlebrook double injection at the break
 * The 0 V source keeps the DC loop closed; the two AC runs give the voltage and current loop gains.

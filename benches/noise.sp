@@ -18,7 +18,7 @@ xbias vdd vss iref pd pdb ntail ncas pfold pcas iabp iabn tyrafe_bias
 xinput vdd vss inp inn chop ntail ncas pfold pcas fa fb gp gn tyrafe_input
 xoutput vdd vss vddo vsso fa fb gp gn iabp iabn pd pdb out tyrafe_output
 xfeedback vdd vss out vref inn range tyrafe_feedback
-xwires vss inn fa fb gp gn tyrafe_inner_wires
+xwires vss inn fa fb gp gn ntail ncas pfold pcas iabp iabn pdb tyrafe_inner_wires
 bkelvin kelvin 0 v = temper + 273.15
 
 * Probe current and voltage sense across every switch that can be on
