@@ -119,3 +119,4 @@ plots: layout model
 	tclsh scripts/curves.tcl
 	tclsh scripts/model_curves.tcl
 	$(foreach block,$(LAYOUT_BLOCKS),$(PYTHON_EXE) scripts/layout_png.py build/layout/$(block).gds doc/layout_$(block).png &&) true
+	$(PYTHON_EXE) scripts/layout_png.py --pins build/layout/tyrafe.gds doc/layout_tyrafe.png

@@ -8,7 +8,7 @@ cd $root
 set config scripts/curves.toml
 set stash [file join build curves]
 set record [file join doc records curves.txt]
-set source "extracted core, bias schematic"
+set source "extracted blocks"
 set corners {tt ss_cold ff_hot}
 set started [clock seconds]
 

@@ -19,7 +19,7 @@ set script [file join build plot_channel.gp]
 set channel [open $script w]
 puts $channel "set terminal pngcairo size 900,480 font ',10'
 set output 'doc/channel_tt.png'
-set title 'TYRAFE channel at tt, 3.3 V, 27 C (extracted core, bias schematic, channel bench)'
+set title 'TYRAFE channel at tt, 3.3 V, 27 C (extracted blocks, channel bench)'
 set xlabel 'time (us)'
 set ylabel 'V'
 set key outside right
