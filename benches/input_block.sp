@@ -29,6 +29,10 @@ vgp gp_hold 0 dc 0 ac 0
 rgp gp gp_hold 1e15
 vgn gn_hold 0 dc 0 ac 0
 rgn gn gn_hold 1e15
+vfa fa_hold 0 dc 0 ac 0
+rfa fa fa_hold 1e15
+vfb fb_hold 0 dc 0 ac 0
+rfb fb fb_hold 1e15
 
 .control
 set num_threads=1
@@ -52,6 +56,13 @@ alter vgp dc = $&idle_gp
 alter vgn dc = $&idle_gn
 alter rgp = 1m
 alter rgn = 1m
+op
+let fa_idle_v = v(fa)
+let fb_idle_v = v(fb)
+print fa_idle_v fb_idle_v
+set fa_idle = $&fa_idle_v
+set fb_idle = $&fb_idle_v
+set gn_idle = $&i(vgn)
 
 * Read gm1 and R1 at 0.1 Hz
 alter vstim acmag = 1
@@ -82,6 +93,9 @@ alter vstim dc = -0.25
 op
 let clip_fall_ua = 1e6 * (i(vgp) + i(vgn)) - ($stage_idle)
 print clip_fall_ua
+let mirror_ua = 1e6 * (i(vgn) - ($gn_idle))
+print mirror_ua
+set mirror = $&mirror_ua
 set clip_fall = $&clip_fall_ua
 
 * Read each side where gm1 alone would reach its clip current, for the sharpness of the knee
@@ -95,5 +109,59 @@ alter vstim dc = $&knee_v
 op
 let knee_fall_ua = 1e6 * (i(vgp) + i(vgn)) - ($stage_idle)
 print knee_fall_ua
+
+* Read the summing mirror's diode halfway to the falling knee
+* The mirror is off at the falling overdrive, so its idle current is what gn's hold gained there.
+let knee_v = -0.5 * ($clip_fall) / $gm1_value
+alter vstim dc = $&knee_v
+op
+let mirror_half_ua = ($mirror) - 1e6 * (i(vgn) - ($gn_idle))
+let fb_half_v = v(fb)
+print mirror_half_ua fb_half_v
+
+* Hold fa and fb at idle
+alter vstim dc = 0
+alter vfa dc = $fa_idle
+alter vfb dc = $fb_idle
+alter rfa = 1m
+alter rfb = 1m
+op
+set fa_hold_idle = $&i(vfa)
+
+* Read the floating source from fa's hold
+* The branch current stays at the mirror's, so whatever the source stops passing flows into the hold.
+* 400 mV below idle the PMOS half is off and the NMOS half carries the current alone.
+let hold_v = $fa_idle - 0.4
+alter vfa dc = $&hold_v
+op
+let float_n_ua = ($mirror) - 1e6 * (i(vfa) - ($fa_hold_idle))
+print float_n_ua
+let hold_v = $fb_idle - 0.1
+alter vfb dc = $&hold_v
+op
+let float_n_low_ua = ($mirror) - 1e6 * (i(vfa) - ($fa_hold_idle))
+print float_n_low_ua
+alter vfb dc = $fb_idle
+let hold_v = $fa_idle - 0.05
+alter vfa dc = $&hold_v
+op
+let float_p_ua = ($mirror) - 1e6 * (i(vfa) - ($fa_hold_idle))
+print float_p_ua
+
+* Read the capacitance of fa and fb at 1 MHz, each held in the middle of its slewing swing
+let hold_v = 0.5 * ($fa_idle + $fb_idle)
+alter vfa dc = $&hold_v
+alter vfa acmag = 1
+ac lin 1 1meg 1meg
+let fa_f = abs(imag(i(vfa))) / (2 * pi * 1e6)
+print fa_f
+alter vfa dc = $fa_idle
+alter vfa acmag = 0
+let hold_v = $fb_idle - 0.1
+alter vfb dc = $&hold_v
+alter vfb acmag = 1
+ac lin 1 1meg 1meg
+let fb_f = abs(imag(i(vfb))) / (2 * pi * 1e6)
+print fb_f
 .endc
 .end

@@ -197,6 +197,53 @@ namespace eval characterise {
         return [expr {log(tanh(1.0)) / log(double($knee) / $limit)}]
     }
 
+    # Slope, in volts per e-fold, of an exponential through two points
+    proc efold {label low_v high_v low_current high_current} {
+        foreach value [list $low_current $high_current] {
+            if {![string is double -strict $value] || $value <= 0} {
+                error "efold: $label current $value is not positive"
+            }
+        }
+        if {$high_current <= $low_current} {
+            error "efold: $label current does not grow from $low_current to $high_current"
+        }
+        set slope [expr {($high_v - $low_v) / log(double($high_current) / $low_current)}]
+        if {$slope <= 0} {
+            error "efold: $label slope $slope is not positive"
+        }
+        return $slope
+    }
+
+    # Mirrored branch of the first stage from the input block's mirror, floating source and holds
+    # The NMOS half is read 400 mV below fa's idle level and again with fb 100 mV lower, the whole
+    # floating source 50 mV below, each from fa's hold.
+    proc branch_parameters {input} {
+        set branch [measure::value $input mirror_ua]
+        set nmos [measure::value $input float_n_ua]
+        set fa [measure::value $input fa_idle_v]
+        set fb [measure::value $input fb_idle_v]
+        if {$nmos <= 0 || $nmos >= $branch} {
+            error "branch_parameters: NMOS half $nmos uA is not within the branch's $branch uA"
+        }
+        set pmos [expr {$branch - $nmos}]
+        set pmos_low [expr {[measure::value $input float_p_ua] - $nmos}]
+        set parameters [list ibranch [expr {1e-6 * $branch}] fa_idle $fa fb_idle $fb]
+        lappend parameters mirror_slope [efold mirror [measure::value $input fb_half_v] $fb \
+            [measure::value $input mirror_half_ua] $branch]
+        lappend parameters float_nmos [expr {1e-6 * $nmos}]
+        lappend parameters float_nmos_slope [efold "floating NMOS" 0.0 0.1 \
+            $nmos [measure::value $input float_n_low_ua]]
+        lappend parameters float_pmos_slope [efold "floating PMOS" [expr {$fa - 0.05}] $fa $pmos_low $pmos]
+        foreach {name figure} {cfa fa_f cfb fb_f} {
+            set capacitance [measure::value $input $figure]
+            if {$capacitance <= 0} {
+                error "branch_parameters: $figure $capacitance is not positive"
+            }
+            lappend parameters $name $capacitance
+        }
+        return $parameters
+    }
+
     # Model parameters from the block figures
     proc parameters {input output feedback5 feedback20 vdd} {
         set parameters [list]
@@ -206,6 +253,7 @@ namespace eval characterise {
         lappend parameters iclip_fall [expr {1e-6 * abs([measure::value $input clip_fall_ua])}]
         lappend parameters knee_rise [knee_exponent [measure::value $input knee_rise_ua] [measure::value $input clip_rise_ua]]
         lappend parameters knee_fall [knee_exponent [measure::value $input knee_fall_ua] [measure::value $input clip_fall_ua]]
+        lappend parameters {*}[branch_parameters $input]
 
         set miller [measure::value $output miller_f]
         set gate [measure::value $output gate_f]
@@ -407,7 +455,7 @@ proc main {} {
     set card [characterise::parameters $input $output $feedback5 $feedback20 $::env(SIGNOFF_VDD)]
     set card [characterise::fit_lag $folder $header $card [measure::value $loop phase_margin_deg]]
     characterise::spit [file join $folder parameters.txt] [join [lmap {name value} $card {list $name $value}] \n]\n
-    foreach name {gm1 r1 iclip_rise iclip_fall knee_rise knee_fall cm c1 tau_loop beta5 beta20 rstring x_source h_source x_sink h_sink headroom_low headroom_high swing_edge_low swing_edge_high idle_pair} {
+    foreach name {gm1 r1 iclip_rise iclip_fall knee_rise knee_fall ibranch mirror_slope float_nmos float_nmos_slope float_pmos_slope cfa cfb cm c1 tau_loop beta5 beta20 rstring x_source h_source x_sink h_sink headroom_low headroom_high swing_edge_low swing_edge_high idle_pair} {
         puts "parameter $name [dict get $card $name]"
     }
 

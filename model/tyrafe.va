@@ -7,8 +7,9 @@ module tyrafe(vdd, vss, vddo, vsso, inp, vref, iref, range, pd, chop, out);
     inout vdd, vss, vddo, vsso, inp, vref, iref, range, pd, chop, out;
     electrical vdd, vss, vddo, vsso, inp, vref, iref, range, pd, chop, out;
 
-    // Mean gate drive of the output pair from its idle level, and the tap from vref
-    electrical gate, tap;
+    // Mean gate drive of the output pair from its idle level, the tap from vref, and the
+    // summing mirror's branch: the floating source's top (fa) and the mirror's gate (fb)
+    electrical gate, tap, fa, fb;
 
     // Feedback string
     parameter real beta5 = 0.2 from (0:1);
@@ -31,6 +32,19 @@ module tyrafe(vdd, vss, vddo, vsso, inp, vref, iref, range, pd, chop, out);
     // Sharpness of each knee, 1 for a plain tanh
     parameter real knee_rise = 1 from (0:inf);
     parameter real knee_fall = 1 from (0:inf);
+
+    // Mirrored branch, from input_block: its idle current, the voltage of fa and fb at idle, fb per
+    // e-fold of the mirror's current, the floating source's NMOS half at idle with its source (fb)
+    // per e-fold, the PMOS half's source (fa) per e-fold, and the capacitance of fa and fb
+    parameter real ibranch = 2e-6 from (0:inf);
+    parameter real fa_idle = 2.9;
+    parameter real fb_idle = 0.6;
+    parameter real mirror_slope = 0.07 from (0:inf);
+    parameter real float_nmos = 0.5e-6 from (0:inf);
+    parameter real float_nmos_slope = 0.05 from (0:inf);
+    parameter real float_pmos_slope = 0.05 from (0:inf);
+    parameter real cfa = 0.08e-12 from (0:inf);
+    parameter real cfb = 0.8e-12 from (0:inf);
 
     // Miller and gate capacitance, both gates together
     parameter real cm = 6.6e-12 from (0:inf);
@@ -109,7 +123,7 @@ module tyrafe(vdd, vss, vddo, vsso, inp, vref, iref, range, pd, chop, out);
     parameter real clamp_slope = 0.1 from (0:inf);
     parameter real clamp_knee = 2e-3 from (0:inf);
 
-    real on, beta, polarity, vd, first, x, stage, pair_source, pair_sink, source_room, sink_room;
+    real on, beta, polarity, vd, first, left, right, floating, mirror, x, stage, pair_source, pair_sink, source_room, sink_room;
 
     // One cubic Hermite segment between (x0, y0) and (xe, ye) with end slopes s0 and se
     analog function real hermite;
@@ -176,7 +190,26 @@ module tyrafe(vdd, vss, vddo, vsso, inp, vref, iref, range, pd, chop, out);
             first = clip(gm1 * vd, iclip_rise, knee_rise);
         else
             first = -clip(-gm1 * vd, iclip_fall, knee_fall);
-        I(gate) <+ on * first + V(gate) / r1 + c1 * ddt(V(gate));
+
+        // Split the stage into its two folded branches
+        // The left branch empties at the falling clip. At DC the mirror returns it whole, so the
+        // stage's current is first, as before.
+        left = ibranch * (1 + first / iclip_fall);
+        right = left - first;
+
+        // Floating source from fa to fb, its NMOS half with the gate held and the source on fb,
+        // its PMOS half with the gate held and the source on fa
+        floating = (float_nmos * exp((fb_idle - V(fb)) / float_nmos_slope)
+            + (ibranch - float_nmos) * exp((V(fa) - fa_idle) / float_pmos_slope))
+            * (1 - exp(-(V(fa) - V(fb)) / $vt));
+        I(fa) <+ floating - left + cfa * ddt(V(fa));
+
+        // Summing mirror, a diode on fb and its copy into the gates
+        // The leak keeps fb defined while the branch is empty, as junction leakage does in the circuit.
+        mirror = ibranch * exp((V(fb) - fb_idle) / mirror_slope);
+        I(fb) <+ mirror - floating + cfb * ddt(V(fb)) + 1e-9 * (V(fb) - fb_idle);
+
+        I(gate) <+ on * (mirror - right) + V(gate) / r1 + c1 * ddt(V(gate));
         I(gate, out) <+ cm * ddt(V(gate, out));
 
         // Stop the gate drive at the ends of the table

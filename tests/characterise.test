@@ -125,6 +125,56 @@ test knee-negative {a negative current fails} -body {
     characterise::knee_exponent -3.5e-6 4e-6
 } -returnCodes error -match glob -result {*not a positive current*}
 
+# Exponential slopes, known answers
+test efold-known {two points of a 50 mV e-fold give 50 mV} -body {
+    near [characterise::efold test 0.55 0.60 [expr {2e-6 * exp(-1.0)}] 2e-6] 0.05 1e-9
+} -result 1
+
+test efold-falling {a current that does not grow with the voltage fails} -body {
+    characterise::efold test 0.55 0.60 2e-6 1e-6
+} -returnCodes error -match glob -result {*does not grow*}
+
+test efold-slope-sign {a current that grows as the voltage falls fails} -body {
+    characterise::efold test 0.60 0.55 1e-6 2e-6
+} -returnCodes error -match glob -result {*not positive*}
+
+test efold-zero {a current of zero fails} -body {
+    characterise::efold test 0.55 0.60 0 2e-6
+} -returnCodes error -match glob -result {*not positive*}
+
+# Mirrored branch from a stand-in input block
+# The mirror carries 2 uA at fb 0.6 V with a 60 mV e-fold, the floating source's NMOS half 0.5 uA
+# with a 40 mV e-fold of its source, and the PMOS half 1.5 uA with a 30 mV e-fold of fa.
+proc branch_block {args} {
+    set values [dict create mirror_ua 2.0 fa_idle_v 2.9 fb_idle_v 0.6 \
+        mirror_half_ua 1.0 fb_half_v [expr {0.6 - 0.06 * log(2.0)}] \
+        float_n_ua 0.5 float_n_low_ua [expr {0.5 * exp(0.1 / 0.04)}] \
+        float_p_ua [expr {0.5 + 1.5 * exp(-0.05 / 0.03)}] fa_f 8e-14 fb_f 8e-13]
+    foreach {name value} $args {
+        dict set values $name $value
+    }
+    return $values
+}
+
+test branch-known {the stand-in block's branch is read back} -body {
+    set card [characterise::branch_parameters [branch_block]]
+    list [near [dict get $card ibranch] 2e-6 1e-9] [near [dict get $card float_nmos] 0.5e-6 1e-9] \
+        [near [dict get $card mirror_slope] 0.06 1e-9] [near [dict get $card float_nmos_slope] 0.04 1e-9] \
+        [near [dict get $card float_pmos_slope] 0.03 1e-9] [dict get $card fa_idle] [dict get $card cfb]
+} -result {1 1 1 1 1 2.9 8e-13}
+
+test branch-nmos-whole {an NMOS half that carries the whole branch fails} -body {
+    characterise::branch_parameters [branch_block float_n_ua 2.0]
+} -returnCodes error -match glob -result {*not within the branch*}
+
+test branch-capacitance {a capacitance that is not positive fails} -body {
+    characterise::branch_parameters [branch_block fa_f 0]
+} -returnCodes error -match glob -result {*fa_f 0 is not positive*}
+
+test branch-missing {an input block that did not print the floating source fails} -body {
+    characterise::branch_parameters [dict remove [branch_block] float_p_ua]
+} -returnCodes error -match glob -result {*no value of float_p_ua*}
+
 # Decks from a bench
 set bench [file join $root tests cases characterise_bench.sp]
 
