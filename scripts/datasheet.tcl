@@ -6,7 +6,7 @@ namespace eval datasheet {
     variable limits_path signoff/tyrafe.limits.toml
     variable config_path signoff/tyrafe.toml
     variable header {row where value unit netlist}
-    variable netlist_sources {layout "extracted blocks" schematic schematic}
+    variable netlist_sources {layout "extracted blocks" configured "extracted blocks" schematic schematic}
     variable model_sources {
         model_agreement "model against transistors"
         model_gain_error model

@@ -196,6 +196,11 @@ test source-mapping {netlists map to their words, and the model rows to the mode
         [columns $lines thd "tt (not measured at ss_cold)" source]
 } -result {{{extracted blocks}} schematic {{model against transistors}} model}
 
+test source-configured {a row that signoff ran on the configured netlists of drawn blocks names the extracted blocks} -body {
+    columns [lines_for "settling,tt,4.5,us,configured" "settling,ss_cold,4.2,us,configured"] \
+        settling "tt, ss_cold" typ source
+} -result {4.5 {extracted blocks}}
+
 test source-unmeasured-model {a model row with no value still names the model} -body {
     columns [lines_for "settling,tt,5,us,layout"] thd "tt, ss_cold" typ source
 } -result {{not measured} model}
