@@ -198,12 +198,13 @@ Chopped mode and drawn macro
 
 CR-1 to CR-5 come from a review of the plan for the chopped input stage and the drawn macro,
 before either was built, with the same rules. CR-6 and CR-7 were found by the runs after the
-choppers were drawn, and each has a note in ``doc/failures/``. Their figures are from the capacitance-only
+choppers were drawn, and CR-8 and CR-9 by the runs of the drawn macro. Each of CR-6 to CR-9 has a note
+in ``doc/failures/``. The figures of CR-1, CR-4, CR-6 and CR-7 are from the capacitance-only
 extraction of tyrafe_input (with its choppers), tyrafe_output and tyrafe_feedback, with tyrafe_bias
-as a schematic. "Whole run" here means ``signoff run signoff/tyrafe.toml`` as ``.ci/run`` made it on a
-clean clone of commit 9ae72e6, which ended in SIGNOFF PASS. Figures from before a fix
-name their own run. The drawn macro is not built yet, so CR-3 and CR-5, and
-the LVS that CR-2 prepares for, have no run.
+as a schematic, in the whole run ``signoff run signoff/tyrafe.toml`` that ``.ci/run`` made on a clean
+clone of commit 9ae72e6. Those of CR-2, CR-3, CR-5, CR-8 and CR-9 are from the run that ``.ci/run``
+made on a clean clone of commit 6ca78e1, with all four blocks drawn and extracted, which ended in
+SIGNOFF PASS in every configuration. Figures from before a fix name their own run.
 
 .. list-table::
    :header-rows: 1
@@ -228,24 +229,28 @@ the LVS that CR-2 prepares for, have no run.
      - ``circuit/tyrafe.sp`` placed ``tyrafe_wires``, nine ideal capacitors, inside
        ``.subckt tyrafe``. LVS of a drawn macro against that schematic can never match.
      - blocking
-     - The pin loads (inp, vref, range, chop, out) are in ``tyrafe_testbed``. The loads on gp, gn,
-       fa, fb and inn are placed only by the loop and noise benches, which join the blocks
-       themselves. Decks that place ``tyrafe`` whole carry no estimate on those nets until the
-       macro's extraction measures them.
-     - The move alone, on the sources of 3a06acd without the choppers, moved the whole run's
-       figures at most in their fourth digit, except the model's settling agreement, 6.79% to
-       6.32% at ff_hot, because the model decks now see the testbed's 30 fF on out. Settling went
-       from 5.544 to 5.547 us at ff_hot. gain_error, phase_margin, swing, offset and noise did not
-       change in four digits (before: the clean-clone run of 2011ad7; after: a whole run of that
-       tree with only the move, SIGNOFF PASS). The README gives every figure that changed. LVS of
-       the macro has no run yet.
+     - The pin loads (inp, vref, range, chop, out) are in ``tyrafe_testbed``. The loads on the nets
+       between the blocks are placed only by the loop and noise benches, which join the blocks
+       themselves, and now take the macro's extracted capacitance less that of the blocks alone
+       (5.3 fF on gp, 8.9 fF on gn, 3.2 fF on fa, 9.1 fF on fb, 5.2 fF on inn, and 8.5 to 21.7 fF
+       on the bias lines, ``make wiring``). The drawn tyrafe_bias has no ``cw_*`` capacitors.
+     - LVS of the whole flattened macro against ``circuit/tyrafe.sp`` and the four block files,
+       ``signoff/tyrafe_macro.toml``: match. Its row macro_function, the channel through the
+       clocked ADC on the whole extracted macro, reads -0.016% at worst (ff_hot, gain 20). The move
+       alone, on the sources of 3a06acd, moved the whole run's figures at most in their fourth
+       digit, except the model's settling agreement (6.79% to 6.32% at ff_hot), as the README
+       gives.
    * - CR-3
      - A device-derived cascode bias leaves the unit drains 0 V above saturation at ss_cold, and a
        two-diode stack puts the mirror drains near 1 V against gn as low as 0.53 V.
      - serious
-     - The level shifts stay resistive when tyrafe_bias is drawn, with a bias bench that prints
-       Vds - Vdsat of every cascoded mirror drain and fold source.
-     - Not built yet. tyrafe_bias is still a schematic.
+     - The level shifts stay resistive in the drawn tyrafe_bias, as strings of 30 kohm res_high_po
+       units 0.35 um wide and 29 um long (1515.6 um2 for the block). A bias bench prints Vds - Vdsat
+       of every cascoded mirror unit and fold source. The input tail is exempt.
+     - bias_margin in ``signoff/tyrafe_bias.toml``: 118.5 mV at tt, 149.0 mV at ss_cold and
+       72.4 mV at ff_hot, against 50 mV. Crossings: 71.3 mV at least, at ff_hot with 3.0 V
+       (``make crossings``). With the 2.85 um units the same bench read 67.6 mV at ff_hot (the
+       bench on the sources of bd9176b, bias schematic).
    * - CR-4
      - With the choppers in, CH1's and CH3's on NMOS get negative channel noise from the kit, and
        the noise sum, which took only tyrafe_feedback's gates as switches, stopped on them.
@@ -261,7 +266,8 @@ the LVS that CR-2 prepares for, have no run.
      - The macro's area plan of 25,000 um2 cannot hold the drawn blocks with a ring.
      - serious
      - Area plan at most 32,000 um2, ring and straps included.
-     - Not built yet. tyrafe_input now takes 4224.5 um2 (76.0 x 55.6 um) with its choppers.
+     - macro_area in ``signoff/tyrafe_macro.toml``: 31,040 um2 (194.0 x 160.0 um), with the LEF's
+       size checked by its lef check.
    * - CR-6
      - With CH2 and CH3 at the cascodes' sources, as planned, the cascodes' mismatch stayed in the
        chopped average: 41.0 uV at most over 30 seeds at tt, 95.5 uV at ff_hot, 102.9 uV at ff_hot
@@ -281,3 +287,29 @@ the LVS that CR-2 prepares for, have no run.
        the shrink.
        Crossings: 27.8 us at ff_hot with high passives, against 30.55 us before (``make
        crossings``).
+   * - CR-8
+     - PD pulled every mirror gate, gp and gn to their rails but left iabp and iabn, the gates of
+       the class-AB pair and the floating source, floating. They held near their active levels, so
+       the class-AB pair conducted from gp to gn through the two PD switches. 1 ms after PD rose
+       from the active state the vdd current read 2.5 uA at tt and 52.7 uA at ss_cold, and
+       12.7 uA at ss_cold 4.9 ms after it (the pd_current bench on the sources of bd9176b).
+     - serious
+     - tyrafe_bias also pulls iabp to vdd with a PMOS on pdb and iabn to vss with an NMOS on pd,
+       1.5/1.2 um each like its other off switches. A project row, pd_current, reads the vdd and
+       vddo current from a transient 1 ms after PD rises, never from an operating point, and
+       states IREF's 1 uA apart.
+     - pd_current, whole run: 0.26 nA at tt, 0.23 nA at ss_cold and 1.28 nA at ff_hot, against
+       100 nA. Crossings: 1.28 nA at most.
+   * - CR-9
+     - Once tyrafe_bias was drawn, the transistors' falling 1 V step at ff_hot settled in 4.518 us,
+       and the model, whose first stage was one current with no state of its own, in 5.00 us:
+       model_agreement read 10.70% against the locked 10% (a whole run of the sources of 30a7086).
+       The falling slew empties the left folded branch, fa falls to fb and the summing mirror
+       turns off, so after the slew the transistors deliver more than their DC transfer.
+     - blocking
+     - The model's first stage is split into its right branch and its mirrored left branch, with
+       fa and fb as states whose currents, slopes and capacitances come from new readings of the
+       input block bench.
+     - model_agreement, whole run: at most 4.70% (tt, falling edge). At the four crossings at
+       most 8.6% (ss_cold with low passives, falling edge, ``signoff sim scripts/crossings.toml
+       model``).
