@@ -186,7 +186,7 @@ The model has these limits:
 
 ## Integrating the macro
 
-TYRAFE is delivered as one drawn macro, `tyrafe`, of 194.0 x 160.0 um (31,040 um2). `make layout` builds its GDS (`build/layout/tyrafe.gds`) from the Magic scripts in `layout/`, and Magic writes its LEF abstract (`build/layout/tyrafe.lef`) in the same run, with the inside covered by obstruction and only the pins open. The macro passes the kit's DRC decks and LVS against `circuit/tyrafe.sp` as a whole, and the channel row below is simulated on its own extraction.
+TYRAFE is delivered as one drawn macro, `tyrafe`, of 194.0 x 160.0 um (31,040 um2). `make layout` builds its GDS (`build/layout/tyrafe.gds`) from the Magic scripts in `layout/`, and Magic writes its LEF abstract (`build/layout/tyrafe.lef`) in the same run, with the inside covered by obstruction and only the pins open. The macro passes the kit's DRC decks and LVS against `circuit/tyrafe.sp` as a whole. On its own extraction the whole channel, read through the clocked ADC as in the table of electrical characteristics, gives the gain within 0.016% in both ranges at every corner (`signoff run signoff/tyrafe_macro.toml` in the run named there).
 
 ![The TYRAFE macro with its pins](layout_tyrafe.png)
 
@@ -211,6 +211,8 @@ Connect the rings to the vdd and vss pads. Run vddo and vsso to the same pads wi
 For schematic capture, `xschem/tyrafe.sym` is a symbol of the macro whose pins netlist in the order of `.subckt tyrafe`. Include `circuit/tyrafe.sp` and the four block files in your deck. `xschem/tyrafe_tb.sch` places it with the testbench fixtures at gain 5, sweeps the bridge between outputs 200 mV from each rail and prints the gain error, and then prints the output stage's idle current at the end of a transient after PD is released. Netlist it from the project root with the kit's `xschemrc` and run it in ngspice.
 
 ### Blocks
+
+The sizes are the bounding boxes that `signoff run` reports for each block's configuration and the macro's, in the run named under Electrical characteristics.
 
 | Block | Size | Area |
 |---|---|---|
