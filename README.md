@@ -218,7 +218,7 @@ Run the tests (the tcltest suite, the layout and the model from source, then `si
 
     make test
 
-`.ci/run` installs what it needs and runs `make test`. On a clean clone of 6ca78e1 `make test` took 596 s on 8 cores, with every configuration in SIGNOFF PASS, while `make crossings` and `make mismatch` ran beside it. Most of the time goes into the whole channel's run, where the swing bench's DC sweep needs gmin stepping at nearly every point, chop_offset runs 30 seeds at each corner, and the three planted faults of the channel rerun their rows at every corner.
+`.ci/run` installs what it needs and runs `make test`. On a clean clone of 72735e1 it took 9 min 10 s on 8 cores (`make test` 548 s), with every configuration in SIGNOFF PASS and every value of every configuration identical to the clean-clone run of 6ca78e1 that the figures above come from. Most of the time goes into the whole channel's run, where the swing bench's DC sweep needs gmin stepping at nearly every point, chop_offset runs 30 seeds at each corner, and the three planted faults of the channel rerun their rows at every corner.
 
 Outside CI, `make linearity` records the model's gain error against output level (`doc/records/linearity.txt`), `make plots` draws the datasheet's curves (it needs gnuplot), and `make datasheet` writes `doc/datasheet.md` from a whole run's values. `make crossings`, `make mismatch` and `make wiring` write the other records in `doc/records/`.
 
