@@ -10,8 +10,9 @@ xinverter_p pdb pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.7 nf=1 ad=1.16 a
 * Drop the reference down the string
 * The 1 uA from iref runs down nine 30 kohm units into ntail, and ncas is tapped one unit below iref.
 * The 0.24 V between ncas and ntail puts the summing-mirror drains near 0.27 V at every corner.
-* Units of 0.35 um width and 29 um length keep the 30 kohm of the 2.85 um units in a twentieth of
-* their area; the level shift is a resistor, because a diode-derived cascode bias leaves no margin at ss.
+* Units of 0.35 um width and 29 um length keep the 30 kohm of the 2.85 um units in about a seventieth
+* of their body area. The level shift stays a resistor, because a diode-derived cascode bias leaves
+* no drain margin at ss.
 xstring_n1 iref ncas vss sky130_fd_pr__res_high_po_0p35 l=29
 xstring_n2 ncas ncas_1 vss sky130_fd_pr__res_high_po_0p35 l=29
 xstring_n3 ncas_1 ncas_2 vss sky130_fd_pr__res_high_po_0p35 l=29

@@ -38,8 +38,8 @@ fa, fb                 cfa, cfb                                                 
 =====================  ==========================================================  ====================================
 
 At DC the mirror returns the whole left branch, so the stage's transfer, gm1, R1 and the clip
-currents are unchanged, and the loop lag is refitted to the phase margin as before (51 to 61 ns
-against 68 ns). In the same model bench (``--out build/sim/model_fix``) the settling error is now
+currents are unchanged, and the loop lag is refitted to the phase margin as before (51 to 65 ns
+against 68 to 69 ns). In the same model bench (``--out build/sim/model_fix``) the settling error is now
 2.98% rising and 4.70% falling at tt, 2.83% and 3.44% at ss_cold, and 3.17% and 4.07% at ff_hot.
 At the four crossings (``signoff sim scripts/crossings.toml model --out build/sim/model_fix_x``) it
 is at most 3.68% rising and 8.63% falling, the latter at ss_cold with low passives. The model still

@@ -35,8 +35,9 @@ floating. These nets are the gates of the class-AB pair and of the floating sour
 stacks off, they held near their active levels on their own capacitance (1.45 V on iabp and 0.91 V
 on iabn at ss_cold, 1 ms after the edge), so the class-AB pair stayed on and conducted from gp to gn
 through the output stage's two power-down switches. The current decays only as leakage discharges
-the two gates, which takes milliseconds when cold. An operating point solved with PD high hides part
-of it, because it starts the floating gates from the solver's guess and not from the active state.
+the two gates, which takes milliseconds when cold. The bench reads a transient, because an operating
+point solved with PD high starts the floating gates from the solver's guess and not from their
+active levels.
 
 Fix
 ---

@@ -28,7 +28,7 @@ TYRAFE is a resistive-sensor front end for a 3.3 V microcontroller, built on the
 
 The class-AB control is the core of the design. The floating current source and the class-AB pair are copies of each other and take their gates from the same two diode stacks, so the supply dependence of one cancels that of the other. Each output device closes a translinear loop with its class-AB device and the two stack diodes (see the class-AB operational amplifier thesis, sections 2.2.2, 3.4.2 and 3.4.3). Every device of a loop is drawn at l = 0.7 um with 6 um fingers and scaled only by finger count, so their corner and temperature shifts cancel. vddo and vsso carry only the output pair's current. Connect them to vdd and vss at the pads with their own wires.
 
-PD high powers the channel down. Every mirror gate is pulled to its off rail, gp goes to vdd and gn to vss, iabp goes to vdd and iabn to vss so that the class-AB pair and the floating source are off too, and OUT is high impedance. The vdd and vddo pins then draw about 1 nA. RANGE, PD and CHOP are static pins at supply levels. No block is self-biased, since all bias comes from the external 1 uA, so no start-up circuit is needed. The channel bench shows the start-up from power-up and from PD.
+PD high powers the channel down. Every mirror gate is pulled to its off rail, gp goes to vdd and gn to vss, iabp goes to vdd and iabn to vss so that the class-AB pair and the floating source are off too, and OUT is high impedance. The vdd and vddo pins then draw 0.23 to 1.28 nA (pd_current, under Results). RANGE, PD and CHOP are static pins at supply levels. No block is self-biased, since all bias comes from the external 1 uA, so no start-up circuit is needed. The channel bench shows the start-up from power-up and from PD.
 
 ## Chopped mode
 
@@ -106,7 +106,7 @@ Each drawn block also has its own configuration, whose rows are judged on that b
 
 The bias margins are 118.5 mV at tt and 149.0 mV at ss_cold. At tt and ff_hot the smallest margin is a fold source of tyrafe_input, and at ss_cold the bias block's iabp sink. The bias block's own units keep at least 93.2 mV (its fold source at ff_hot). The level shifts read 238.5 mV (ncas above ntail) and 328.0 mV (pfold above pcas) at tt. The bias bench reads Vdsat from a copy of each kit device whose terminals follow the block's nets through unity buffers, because an extracted block renumbers its devices. signoff counts these copies as kit devices in no layout, which is expected.
 
-`make mismatch` runs gain (the gain-5 range), quiescent and loop over 30 fixed-seed samples at tt and writes each figure's range and sigma to `doc/records/mismatch.txt`. `make crossings` runs the short benches, chop_offset (with its 30 seeds), chop_toggle and pd_current among them, and the four block benches at the four crossings of the locked corners (slow and cold with low passives, fast and hot with high passives, and each with the other supply) and writes `doc/records/crossings.txt`. Both run outside CI on the extracted blocks, and both records are committed with every miss in them. The records of these sources come from one run of each target on the sources of 6ca78e1. The crossings run started on 1aa75c6, whose benches differ from those of 6ca78e1 only in the input-block bench's added readings, which the record already shows. In the crossings record all 48 runs pass. The tightest figures there are 74.3 deg of phase margin at ss_cold with low passives, 71.3 mV of bias margin at ff_hot with 3.0 V, and 6.19 us of settling, 70.4 dB of first-stage gain and 27.8 us of t_chop at ff_hot with high passives. The first-stage gain there was 71.3 dB with the wide bias strings (the crossings record of 9ae72e6). The chopped average's offset reaches 5.7 uV over 30 seeds, and pd_current 1.28 nA. In the mismatch record gain_error spans -0.123% to 0.126% (sigma 0.059%), the output-stage idle current 8.44 to 11.95 uA (sigma 0.74 uA) and the phase margin 77.0 to 78.1 deg (sigma 0.25 deg). The idle current spanned 9.13 to 11.80 uA (sigma 0.59 uA) in the record of 9ae72e6, with tyrafe_bias as a schematic. The cause of the wider spread was not traced.
+`make mismatch` runs gain (the gain-5 range), quiescent and loop over 30 fixed-seed samples at tt and writes each figure's range and sigma to `doc/records/mismatch.txt`. `make crossings` runs the short benches, chop_offset (with its 30 seeds), chop_toggle and pd_current among them, and the four block benches at the four crossings of the locked corners (slow and cold with low passives, fast and hot with high passives, and each with the other supply) and writes `doc/records/crossings.txt`. Both run outside CI on the extracted blocks, and both records are committed with every miss in them. The records of these sources come from one run of each target on the sources of 6ca78e1. The crossings run started on 1aa75c6, whose benches differ from those of 6ca78e1 only in the input-block bench's added readings, which the record already shows. In the crossings record all 48 runs pass. A first run of the target had two chop_offset runs left unmeasured, because the chopped average without mismatch reads 0.044 to 0.048 uV at the hot crossings and signoff took that for a figure printed without its prefix. The bench now lists it as printed, and the record is the run after that. The tightest figures there are 74.3 deg of phase margin at ss_cold with low passives, 71.3 mV of bias margin at ff_hot with 3.0 V, and 6.19 us of settling, 70.4 dB of first-stage gain and 27.8 us of t_chop at ff_hot with high passives. The first-stage gain there was 71.3 dB with the wide bias strings (the crossings record of 9ae72e6). The chopped average's offset reaches 5.7 uV over 30 seeds, and pd_current 1.28 nA. In the mismatch record gain_error spans -0.123% to 0.126% (sigma 0.059%), the output-stage idle current 8.44 to 11.95 uA (sigma 0.74 uA) and the phase margin 77.0 to 78.1 deg (sigma 0.25 deg). The idle current spanned 9.13 to 11.80 uA (sigma 0.59 uA) in the record of 9ae72e6, with tyrafe_bias as a schematic. The cause of the wider spread was not traced.
 
 `signoff/pending` lists everything that is not met or not built yet, and CI prints it.
 
@@ -144,7 +144,7 @@ The model bench wrote these parameters in the same CI run:
 | Drive limit, sourcing and sinking | 4.60, 7.50 mA | 4.88, 8.58 mA | 4.34, 6.44 mA |
 | Output-stage idle current | 10.1 uA | 7.6 uA | 13.0 uA |
 
-The model settles 2.8% to 4.7% later than the transistors, the 4.7% on the falling edge at tt. Before it had the mirrored branch, the model settled up to 10.7% late on the falling edge at ff_hot once tyrafe_bias was drawn, and missed the locked row. At the four crossings it now settles at most 3.7% late on the rising edge and 8.6% on the falling edge, the latter at ss_cold with low passives (`signoff sim scripts/crossings.toml model` on the sources of 6ca78e1, in the note above). The model has no state for the left fold node, which falls by about 2 V during the slew, and that is what remains. Its gain error is -0.036% to -0.0005%, and on the channel bench it reads the gain within 0.021% in both ranges at every corner, as the transistors do. The first model settled 15% to 17% late and ran out of drive at the ADC's sampling edge (`doc/failures/model_settling.rst`, `doc/failures/model_drive_clamp.rst`, and DR-13 to DR-20 in the design review). It has no noise or bias start-up, and it holds for the product's ADC load. Its fa and fb nodes are referred to ground, as the block benches measure them, so keep vss at ground in a system simulation. It has the chop pin, and its parameter pair_offset (0 unless you set it, never fitted by the model bench) is an input offset whose sign follows chop, so that a system simulation shows the toggle step. With 9 mV the model bench reads a 359.6 mV step at gain 20 at tt, as the transistors' chop_toggle bench does (359.6 mV). `make linearity` sweeps it across both ranges at each corner (`doc/records/linearity.txt`).
+The model settles 2.8% to 4.7% later than the transistors, the 4.7% on the falling edge at tt. Before it had the mirrored branch, the model settled 10.7% late on the falling edge at ff_hot once tyrafe_bias was drawn, and missed the locked row (a whole run of the sources of 30a7086, CR-9 in the design review). At the four crossings it now settles at most 3.7% late on the rising edge and 8.6% on the falling edge, the latter at ss_cold with low passives (`signoff sim scripts/crossings.toml model` on the sources of 6ca78e1, in the note above). The model has no state for the left fold node, which falls by about 2 V during the slew, and that is what remains. Its gain error is -0.036% to -0.0005%, and on the channel bench it reads the gain within 0.021% in both ranges at every corner, as the transistors do. The first model settled 15% to 17% late and ran out of drive at the ADC's sampling edge (`doc/failures/model_settling.rst`, `doc/failures/model_drive_clamp.rst`, and DR-13 to DR-20 in the design review). It has no noise or bias start-up, and it holds for the product's ADC load. Its fa and fb nodes are referred to ground, as the block benches measure them, so keep vss at ground in a system simulation. It has the chop pin, and its parameter pair_offset (0 unless you set it, never fitted by the model bench) is an input offset whose sign follows chop, so that a system simulation shows the toggle step. With 9 mV the model bench reads a 359.6 mV step at gain 20 at tt, as the transistors' chop_toggle bench does (359.6 mV). `make linearity` sweeps it across both ranges at each corner (`doc/records/linearity.txt`).
 
 Under the planted fault `tests/faults/gain5_tap_slip.patch` the gain-5 tap moves one unit, the model bench carries the slip into the model's tap ratio, and model_gain_error fails in the gain-5 range at every corner, at up to +15.2% at ss_cold (the fault check of the same run).
 
@@ -186,7 +186,7 @@ The macro: the input stage at the lower left with inp and chop beside it, the fe
 
 ![tyrafe_bias](doc/layout_tyrafe_bias.png)
 
-The bias block: both level-shift strings as 20 straight bars of 0.35 um res_high_po in one generated array, joined end to end in metal1, the three NMOS mirror units in one row with their cascodes above them, the two PMOS units side by side in one n-well under the vdd strap with their cascodes below, and the power-down switches and the PD inverter in a row between. The level shifts stay resistive, because a diode-derived cascode bias leaves no drain margin at ss_cold (CR-3 in the design review). The narrow units keep the 30 kohm of the 2.85 um units in about a twentieth of their area, and the block falls from about 15,000 um2 to 1515.6 um2.
+The bias block: both level-shift strings as 20 straight bars of 0.35 um res_high_po in one generated array, joined end to end in metal1, the three NMOS mirror units in one row with their cascodes above them, the two PMOS units side by side in one n-well under the vdd strap with their cascodes below, and the power-down switches and the PD inverter in a row between. The level shifts stay resistive, because a diode-derived cascode bias leaves no drain margin at ss_cold (CR-3 in the design review). The narrow units keep the 30 kohm of the 2.85 um units in about a seventieth of their body area (10.2 against 741 um2 a unit), and the block falls from about 15,000 um2 to 1515.6 um2.
 
 ![tyrafe_input](doc/layout_tyrafe_input.png)
 

@@ -190,6 +190,8 @@ TYRAFE is delivered as one drawn macro, `tyrafe`, of 194.0 x 160.0 um (31,040 um
 
 ![The TYRAFE macro with its pins](layout_tyrafe.png)
 
+The pin positions are those of the LEF that `make layout` writes.
+
 | Pin | Edge | Layer | Position from the lower left corner |
 |---|---|---|---|
 | pd | west | metal2, 0.4 um | y = 2.4 um |
